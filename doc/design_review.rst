@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification
+and the plan. Each finding below was worked out as a concrete case, and the plan was changed before
+design. The table keeps the failing case, its severity, the fix and the test or run that covers it
+today. Where the covering part is not built yet, the table says so and the part stands in
+``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - blocker
+     - With CLK running in power-down, the EN synchroniser and a flop-based clock gate burn 5 to 8 uA
+       of VDDD at fast_hot, over the 5 uA limit, and decap fill adds gate leakage.
+     - CLK reaches the flops only through the kit's latch-based clock gate enabled by the raw EN, and
+       EN resets every flop but CODE and OVR asynchronously. Fill uses plain filler cells.
+     - ``idle`` (``idle_current``) with CLK running and the logic as kit cells. The flow's fill cells
+       are not built yet.
+   * - 2
+     - major
+     - The host drops EN and stops CLK in the same cycle, and EN_A stays high.
+     - EN clears the synchroniser asynchronously, so EN_A falls without a clock edge.
+     - ``tests/test_ctrl.py`` (EN low with CLK stopped), ``idle`` prints the EN_A fall time. The
+       logic bench of the specification is not built yet.
+   * - 3
+     - major
+     - A host drops EN at a positive peak with 10 mA in the 2 uH coil, the bridge opens and the coil
+       node swings past the rails.
+     - The bridge's power-down state turns both PMOS switches on before the NMOS devices open, so the
+       current freewheels through VDDA.
+     - ``idle`` drops EN at the first positive peak and ``convert`` after the first code; both print
+       the coil node extremes.
+   * - 4
+     - minor
+     - At -700 uT the core never switches and the preset comparator reads full scale positive.
+     - A window with fewer than four CMP transitions sets OVR.
+     - ``tests/test_ctrl.py`` (CMP stuck high and stuck low). The logic bench is not built yet.
+   * - 5
+     - minor
+     - In power-down the reference pins drive 3.2 uA through the integrator's resistors.
+     - Every resistor path from VREFP, VREFN, IBIAS or VDDA opens when EN is low.
+     - ``idle`` prints the VREFP, VREFN and IBIAS currents.
+   * - 6
+     - major
+     - Window and excitation share the clock, so single-edge sampling moves the code in steps of 4
+       and a span one step off fails ``model_span``.
+     - CMP is sampled on both clock edges, so codes move in steps of 2.
+     - ``tests/test_model.py`` (steps of 2), ``tests/test_ctrl.py`` (half-clock steps), ``convert``
+       (``span_typical``, ``model_span``).
+   * - 7
+     - major
+     - Amplifier offsets and a V-to-I cut off at the valley put a pedestal and a dead time under the
+       ramp, moving the code's gain by 2 to 4%.
+     - The fitted ramp must cross zero within 25 ns of the valley, the V-to-I never cuts off, and the
+       down ramp is one clock shorter than the up ramp.
+     - ``excite`` prints the ramp intercept of both halves; ``span_typical`` and ``code_plus50``.
+   * - 8
+     - major
+     - CI time was undercounted.
+     - The model's agreement is computed inside ``convert``, faults aim at short benches, and the
+       measured cost of one whole-circuit run is recorded.
+     - The README records the CI wall time and the CPU time of one whole-circuit run.
+   * - 9
+     - major
+     - A trim that read the mismatch at one code with a fixed ns per code left 1.1 to 1.7 ns.
+     - Each die is measured at two offset codes, so it gets its own ns per code.
+     - ``readout`` (``delay_mismatch``, ``delay_mismatch_mc``) and ``tests/test_trim.py``.
+   * - 10
+     - minor
+     - A linear 6-bit gain ladder has 2.8% steps at its low end.
+     - The ladder is geometric, 1.6% per code.
+     - ``tests/test_trim.py`` (geometric step law) and ``excite``.

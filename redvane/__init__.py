@@ -1,0 +1,1 @@
+"""Redvane: residence-time fluxgate readout on IHP SG13G2."""

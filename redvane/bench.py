@@ -1,0 +1,226 @@
+"""Command benches: trim a die, then measure it at the corner that signoff gives.
+
+    python3 -m redvane.bench excite|readout|convert
+
+Each prints its figures as 'name = value' and exits non-zero when a run or a measure fails.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+from . import model
+from . import rig
+from . import sequence as seq
+from . import trim as trimming
+from .ngspice import Session, SimulationError
+
+FINGERPRINT_TOLERANCE_MV = 0.3
+
+
+class Corner:
+    def __init__(self, environ=os.environ):
+        try:
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vddd = float(environ["SIGNOFF_VDDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+            self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
+            self.name = environ.get("SIGNOFF_CORNER", "")
+            self.seed = environ.get("SIGNOFF_SEED", "")
+        except (KeyError, ValueError) as error:
+            raise SystemExit(f"the bench runs under signoff, which sets SIGNOFF_VDD, _VDDD, _TEMP, _HEADER, _NETLIST and _DIR: {error}")
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def open_die(corner, logic=False, halves=5):
+    # d_cosim lowers the case of its path, so the module is linked into the run folder
+    os.chdir(corner.folder)
+    if logic:
+        module = rig.ROOT / "build/rtl/rv_ctrl.vvp"
+        if not module.exists():
+            raise SimulationError(f"{module} is missing: run make rtl")
+        link = corner.folder / "rv_ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(module)
+    text = rig.deck(corner.header, corner.netlist, halves=halves, logic=logic)
+    (corner.folder / "rig.sp").write_text(text)
+    session = Session(log=corner.folder / "ngspice.log")
+    for path in sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")):
+        session.command(f"osdi {path}")
+    session.command("set num_threads=1")
+    session.load(text)
+    return trimming.Die(session)
+
+
+def trimmed(corner, logic=False):
+    die = open_die(corner, logic=logic)
+    result = trimming.trim(die, vddd=1.2, log=lambda line: print(line, flush=True))
+    say("trim_ipk", result.ipk_code)
+    say("trim_vos", result.vos_code)
+    rig.set_codes(die.session, result.ipk_code, result.vos_code)
+    return die, result
+
+
+def check_fingerprint(result, wave):
+    now = trimming.fingerprint(wave["time"], wave["vint"], wave["vcm"])
+    say("fingerprint_trim_mv", result.fingerprint_mv)
+    say("fingerprint_mv", now)
+    if abs(now - result.fingerprint_mv) > FINGERPRINT_TOLERANCE_MV:
+        raise SimulationError(f"the die's fingerprint moved from {result.fingerprint_mv:.3f} mV in the trim to {now:.3f} mV, "
+                              "so the measuring run is not the trimmed die")
+
+
+def excite(corner):
+    die, result = trimmed(corner)
+    stop = seq.half_start(3) + 0.1e-6
+    wave = die.run(stop, corner.vdd, corner.vddd, corner.temp)
+    check_fingerprint(result, wave)
+    say("ipk_ma", measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(1), seq.half_start(3)))
+    for half in (1, 2):
+        intercept = measure.ramp_intercept(wave["time"], wave["coil_ma"], seq.half_start(half), seq.half_peak(half))
+        say(f"ramp_intercept_ns_half{half}", 1e9 * intercept)
+
+
+def delays(wave, vddd):
+    fall = measure.edge_delay(wave["time"], wave["pick"], wave["time"], wave["cmp"], vddd / 2, *seq.pulse_window(1), -1)
+    rise = measure.edge_delay(wave["time"], wave["pick"], wave["time"], wave["cmp"], vddd / 2, *seq.pulse_window(2), +1)
+    return rise, fall
+
+
+def readout(corner):
+    die, result = trimmed(corner)
+    wave = die.run(seq.half_start(2) + 1.7e-6, corner.vdd, corner.vddd, corner.temp)
+    check_fingerprint(result, wave)
+    rise, fall = delays(wave, corner.vddd)
+    say("delay_rise_ns", 1e9 * rise)
+    say("delay_fall_ns", 1e9 * fall)
+    say("mismatch_ns", 1e9 * abs(rise - fall))
+
+
+def read_code(wave, at, vddd):
+    """CODE as a signed integer, read from the host side of the pins at time at."""
+    bits = [int(measure_level(wave["time"], wave[f"code{bit}"], at) > vddd / 2) for bit in range(12)]
+    value = sum(bit << index for index, bit in enumerate(bits))
+    return value - 4096 if value >= 2048 else value
+
+
+def measure_level(time, values, at):
+    part_time, part = measure.window(time, values, at - 1e-9, at + 1e-9)
+    return float(part.mean())
+
+
+def conversion(die, corner, field, enfall=1.0):
+    """The whole circuit with the logic from EN to the first result, at a field in uT."""
+    stop = seq.first_valid() + 0.1e-6 if enfall >= 1.0 else enfall + 0.6e-6
+    wave = die.run(stop, corner.vdd, corner.vddd, corner.temp, hext=field, uselogic=1, enfall=enfall)
+    for name in ["valid", "ovr"] + [f"code{bit}" for bit in range(12)]:
+        wave[name] = die.session.vector(f"v({name})")
+    valid = measure.crossings(wave["time"], wave["valid"], corner.vddd / 2, "rise")
+    if len(valid) == 0:
+        raise measure.MeasurementError(f"no VALID at {field:g} uT")
+    return wave, float(valid[0])
+
+
+def convert(corner):
+    fields = [float(word) for word in os.environ.get("REDVANE_FIELDS", "50 -50").split()]
+    die, result = trimmed(corner, logic=True)
+
+    # block run for the model: the chain at the corner, bench-driven
+    wave = die.run(seq.half_start(3) + 0.05e-6, corner.vdd, corner.vddd, corner.temp)
+    check_fingerprint(result, wave)
+    rise, fall = delays(wave, corner.vddd)
+    excitation = model.Excitation.from_waveform(wave["time"], wave["coil_ma"], seq.half_start(1), seq.half_start(2))
+    say("model_delay_rise_ns", 1e9 * rise)
+    say("model_delay_fall_ns", 1e9 * fall)
+
+    # whole circuit with the logic; EN drops after the first code at the first field
+    codes = {}
+    for index, field in enumerate(fields):
+        enfall = seq.first_valid() + 20e-9 if index == 0 else 1.0
+        wave, valid = conversion(die, corner, field, enfall)
+        codes[field] = read_code(wave, valid + 5e-9, corner.vddd)
+        overrange = measure_level(wave["time"], wave["ovr"], valid + 5e-9) > corner.vddd / 2
+        label = f"{field:+g}".replace("+", "p").replace("-", "m").replace(".", "_")
+        say(f"code_{label}", codes[field])
+        say(f"ovr_{label}", int(overrange))
+        if index == 0:
+            say("t_valid_us", 1e6 * (valid - seq.EN_RISE))
+            say("iactive_ma", -1e3 * measure.mean(wave["time"], wave["idda"], seq.half_peak(0), seq.half_peak(0) + seq.WINDOW_CLOCKS * seq.CLOCK))
+            after = (wave["time"] >= enfall) & (wave["time"] <= enfall + 0.5e-6)
+            say("exc_p_max_after_en_v", float(wave["exc_p"][after].max()))
+            say("exc_p_min_after_en_v", float(wave["exc_p"][after].min()))
+            say("exc_n_max_after_en_v", float(wave["exc_n"][after].max()))
+            say("exc_n_min_after_en_v", float(wave["exc_n"][after].min()))
+            say("coil_at_en_fall_ma", float(abs(wave["coil_ma"][wave["time"] >= enfall][0])))
+
+    if 50.0 in codes and -50.0 in codes:
+        span = codes[50.0] - codes[-50.0]
+        model_span = model.span(excitation, rise, fall)
+        say("span_codes", span)
+        say("code_pos", codes[50.0])
+        say("code_neg", codes[-50.0])
+        say("model_span_codes", model_span)
+        say("span_error_pct", 100 * abs(model_span - span) / abs(span))
+
+
+def idle(corner):
+    # EN drops at the first positive peak, with the logic in d_cosim driving the macro
+    die = open_die(corner, logic=True)
+    rig.set_codes(die.session, trimming.MIDDLE, trimming.MIDDLE)
+    enfall = seq.half_peak(0)
+    wave = die.run(enfall + 1.0e-6, corner.vdd, corner.vddd, corner.temp, uselogic=1, enfall=enfall)
+    after = wave["time"] >= enfall
+    say("coil_at_en_fall_ma", float(abs(wave["coil_ma"][after][0])))
+    say("exc_p_max_after_en_v", float(wave["exc_p"][after].max()))
+    say("exc_p_min_after_en_v", float(wave["exc_p"][after].min()))
+    say("exc_n_max_after_en_v", float(wave["exc_n"][after].max()))
+    say("exc_n_min_after_en_v", float(wave["exc_n"][after].min()))
+    decay = measure.crossings(wave["time"][after], abs(wave["coil_ma"][after]), 0.1, "fall")
+    if len(decay) == 0:
+        raise measure.MeasurementError("the coil current does not decay below 0.1 mA within 1 us of EN falling")
+    say("coil_decay_ns", 1e9 * (decay[0] - enfall))
+
+    # power-down current with the logic as kit cells and CLK running; EN is low from the start
+    text = rig.idle_deck(corner.header, corner.netlist)
+    (corner.folder / "idle.sp").write_text(text)
+    session = die.session
+    session.load(text)
+    session.command(f"option temp={corner.temp}")
+    start, stop = IDLE_AFTER_EN, IDLE_AFTER_EN + IDLE_WINDOW
+    session.run(f"tran 1n {stop:.9g} 0 10n")
+    time = session.vector("time")
+    total = -(session.vector("i(vdda)") + session.vector("i(vddd)"))
+    say("ipd_ua", 1e6 * measure.mean(time, total, start, stop))
+    say("idda_idle_ua", -1e6 * measure.mean(time, session.vector("i(vdda)"), start, stop))
+    say("iddd_idle_ua", -1e6 * measure.mean(time, session.vector("i(vddd)"), start, stop))
+    for name, vector in (("irefp_na", "i(vrefp)"), ("irefn_na", "i(vrefn)"), ("iibias_na", "i(vibias_meter)")):
+        say(name, 1e9 * abs(measure.mean(time, session.vector(vector), start, stop)))
+
+
+IDLE_AFTER_EN = 4e-6
+IDLE_WINDOW = 2e-6
+
+BENCHES = {"excite": excite, "readout": readout, "convert": convert, "idle": idle}
+
+
+def main(argv=sys.argv[1:]):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m redvane.bench {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    corner = Corner()
+    try:
+        BENCHES[argv[0]](corner)
+    except (SimulationError, measure.MeasurementError, trimming.TrimError) as error:
+        print(f"Error: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+"""Waveform measurements shared by the benches, the trim and the model."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(time, values):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasurementError("a waveform needs equal-length time and value vectors of two points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
+        raise MeasurementError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("the time vector goes backwards")
+    return time, values
+
+
+def window(time, values, start, stop):
+    time, values = _checked(time, values)
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise MeasurementError(f"no samples between {start:g} s and {stop:g} s")
+    return time[keep], values[keep]
+
+
+def crossings(time, values, level, edge):
+    """Interpolated times where the waveform passes level, rising ('rise') or falling ('fall')."""
+    time, values = _checked(time, values)
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge is rise or fall, not {edge!r}")
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def peak_magnitude(time, values, start, stop):
+    _, part = window(time, values, start, stop)
+    return float(np.max(np.abs(part)))
+
+
+def mean(time, values, start, stop):
+    """Time average over a window, by the trapezoid rule."""
+    part_time, part = window(time, values, start, stop)
+    return float(np.trapezoid(part, part_time) / (part_time[-1] - part_time[0]))
+
+
+def pulse_peak(time, values, start, stop, polarity):
+    """Time and value of the largest excursion of the given sign (+1 or -1) inside the window."""
+    if polarity not in (1, -1):
+        raise MeasurementError("polarity is +1 or -1")
+    part_time, part = window(time, values, start, stop)
+    index = int(np.argmax(polarity * part))
+    if polarity * part[index] <= 0:
+        raise MeasurementError(f"no {'positive' if polarity > 0 else 'negative'} pulse between {start:g} s and {stop:g} s")
+    # parabola through the three samples round the extreme
+    if 0 < index < len(part) - 1:
+        t = part_time[index - 1:index + 2]
+        y = part[index - 1:index + 2]
+        a, b, _ = np.polyfit(t - t[1], y, 2)
+        if a * polarity < 0:
+            shift = -b / (2 * a)
+            if abs(shift) <= max(t[2] - t[1], t[1] - t[0]):
+                return float(t[1] + shift), float(np.polyval([a, b, _], shift))
+    return float(part_time[index]), float(part[index])
+
+
+def edge_delay(pick_time, pick, cmp_time, cmp, level, start, stop, polarity):
+    """Delay from the peak of a pickup pulse to the CMP edge it causes (rising for +1, falling for -1).
+
+    The edge is the one nearest the peak inside the window; it often comes before the peak, so the delay
+    can be negative.
+    """
+    peak_time, _ = pulse_peak(pick_time, pick, start, stop, polarity)
+    part_time, part = window(cmp_time, cmp, start, stop)
+    edges = crossings(part_time, part, level, "rise" if polarity > 0 else "fall")
+    if len(edges) == 0:
+        raise MeasurementError(f"CMP has no {'rising' if polarity > 0 else 'falling'} edge between {start:g} s and {stop:g} s")
+    edge = edges[np.argmin(np.abs(edges - peak_time))]
+    return float(edge - peak_time)
+
+
+def ramp_intercept(time, current, start, stop, low=0.2, high=0.6):
+    """Zero crossing of the straight line fitted to |current| between low and high of its peak in the window,
+    relative to start (the valley)."""
+    part_time, part = window(time, np.abs(np.asarray(current, float)), start, stop)
+    peak = part.max()
+    if peak <= 0:
+        raise MeasurementError("the ramp has no current")
+    top = int(np.argmax(part))
+    rising_time, rising = part_time[:top + 1], part[:top + 1]
+    keep = (rising >= low * peak) & (rising <= high * peak)
+    if keep.sum() < 3:
+        raise MeasurementError("too few samples on the ramp to fit a line")
+    slope, offset = np.polyfit(rising_time[keep] - start, rising[keep], 1)
+    if slope <= 0:
+        raise MeasurementError("the ramp does not rise")
+    return float(-offset / slope)
+
+
+def worst(values):
+    """The largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values to pick a worst from")
+    return max(values, key=abs)

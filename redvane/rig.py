@@ -1,0 +1,211 @@
+"""The bench around the macro: supplies, references, sensor, and the drive of every control pin.
+
+One deck text serves a die's trim runs and its measuring runs. Codes, supply, field and the choice
+between the logic and the bench's own waveforms are parameters, changed with alterparam, so the
+mismatch draw of the loaded circuit is kept.
+"""
+
+import os
+from pathlib import Path
+
+from . import sequence as seq
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+CONTROLS = ("en_a", "refsel", "clamp", "dir", "preset")
+CODE_BITS = 6
+
+
+def bits(code):
+    if not 0 <= code < 2 ** CODE_BITS or int(code) != code:
+        raise ValueError(f"a trim code is an integer from 0 to 63, not {code}")
+    return [(int(code) >> bit) & 1 for bit in range(CODE_BITS)]
+
+
+def _pwl(points):
+    """PWL text from (time, level) steps, with 100 ps edges. A level is a SPICE expression in units of VDDD."""
+    text, last = ["0", f"{{{points[0][1]}*vddd}}"], points[0][1]
+    for time, level in points[1:]:
+        if level == last:
+            continue
+        text += [f"{time:.12g}", f"{{{last}*vddd}}", f"{time + 100e-12:.12g}", f"{{{level}*vddd}}"]
+        last = level
+    return "pwl(" + " ".join(text) + ")"
+
+
+def control_steps(halves):
+    """The bench's own control waveforms for a conversion start and the given number of half-periods."""
+    clamp = [(0, 1), (seq.half_start(0), 0)]
+    refsel = [(0, 0)]
+    direction = [(0, 1)]
+    for k in range(halves):
+        refsel += [(seq.half_start(k), 1), (seq.half_peak(k), 0)]
+        if k:
+            clamp += [(seq.half_start(k) - seq.CLOCK, 1), (seq.half_start(k), 0)]
+            direction += [(seq.half_start(k), 1 if seq.direction(k) > 0 else 0)]
+    return {
+        "en_a": [(0, 0), (seq.EN_A_RISE, 1)],
+        "refsel": refsel,
+        "clamp": clamp,
+        "dir": direction,
+        "preset": [(0, 1), (seq.half_peak(0), 0)],
+    }
+
+
+def deck(header, netlist, halves=5, logic=False):
+    """The deck text for a die. header and netlist are the files that signoff hands a command bench."""
+    lines = [
+        "* redvane bench rig",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{KIT_CELLS}"',
+        f'.include "{ROOT}/spice/rv_analog.spice"',
+        f'.include "{ROOT}/benches/rv_sensor.spice"',
+        ".param hext=0 uselogic=0 vosswitch=1 enfall=1",
+        ".param " + " ".join(f"ipk{b}=0 vosa{b}=0 vosb{b}=0" for b in range(CODE_BITS)),
+        "",
+        "* reltol 1e-3 halves the time points of these long runs; the trim run's peak current moved by 0.01%",
+        ".options reltol=1e-3",
+        "",
+        "* supplies and host references",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vrefp refp_src 0 1.4",
+        "rrefp refp_src vrefp 1k",
+        "vrefn refn_src 0 0.8",
+        "rrefn refn_src vrefn 1k",
+        f"ven_host en_host 0 pwl(0 {{vddd}} 1n {{vddd}} 1.1n 0 {seq.EN_RISE:.12g} 0 {seq.EN_RISE + 100e-12:.12g} {{vddd}} "
+        "{enfall} {vddd} {enfall+100p} 0)",
+        "* host bias: 10 uA while the host's EN is high, 10 Mohm output resistance",
+        "bibias vdda ibias i = 10u * v(en_host) / vddd",
+        "rbias ibias 0 10meg",
+        "",
+        "* sensor, with an ammeter in the excitation lead",
+        "xsensor exc_p_sensor exc_n pick_p pick_n rv_sensor hext={hext}",
+        "vcoil exc_p exc_p_sensor 0",
+        "",
+        "* control pins from kit buffers",
+    ]
+    steps = control_steps(halves)
+    for name in CONTROLS:
+        lines.append(f"v{name}_bench {name}_bench 0 {_pwl(steps[name])}")
+        if logic:
+            lines.append(f"b{name}_pick {name}_drive 0 v = {{uselogic}} * v({name}_logic) + (1 - {{uselogic}}) * v({name}_bench)")
+        else:
+            lines.append(f"r{name}_pick {name}_bench {name}_drive 100")
+        lines.append(f"x{name}_buffer {name} {name}_drive vddd 0 sg13g2_buf_1")
+    for bit in range(CODE_BITS):
+        lines.append(f"vipk{bit}_bench ipk{bit}_bench 0 {{ipk{bit}*vddd}}")
+        lines.append(f"xipk{bit}_buffer trim_ipk{bit} ipk{bit}_bench vddd 0 sg13g2_buf_1")
+        lines.append(f"vvos{bit}_bench vos{bit}_bench 0 pwl(0 {{vosa{bit}*vddd}} {{vosswitch}} {{vosa{bit}*vddd}} "
+                     f"{{vosswitch+100p}} {{vosb{bit}*vddd}})")
+        lines.append(f"xvos{bit}_buffer trim_vos{bit} vos{bit}_bench vddd 0 sg13g2_buf_1")
+    ipk = " ".join(f"trim_ipk{b}" for b in reversed(range(CODE_BITS)))
+    vos = " ".join(f"trim_vos{b}" for b in reversed(range(CODE_BITS)))
+    lines += [
+        "",
+        "* the macro's analog part",
+        f"xana vdda vddd 0 exc_p exc_n pick_p pick_n vrefp vrefn ibias {ipk} {vos} en_a refsel clamp dir preset cmp rv_analog",
+        "* next stage of CMP: one flop of the logic",
+        "xcmp_load cmp_q cmp_qn clk_load cmp vddd vddd 0 sg13g2_dfrbp_1",
+        "vclk_load clk_load 0 0",
+    ]
+    if logic:
+        lines += logic_lines()
+    lines += [
+        ".save v(valid) v(ovr) " + " ".join(f"v(code{bit})" for bit in range(12)) if logic else "*",
+        ".save v(cmp) v(pick_p) v(pick_n) i(vcoil) i(vdda) i(vddd) v(xana.vint) v(xana.vcm) v(exc_p) v(exc_n)",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def logic_lines():
+    """rv_ctrl in d_cosim (Icarus), with its host pins through kit buffers and its outputs into the pin drive."""
+    outputs = [f"{name}" for name in CONTROLS] + [f"code{bit}" for bit in reversed(range(12))] + ["valid", "ovr"]
+    lines = [
+        "",
+        "* the logic in d_cosim: host pins through kit buffers",
+        "* Icarus sees an input only when it changes, so the logic's EN and RST_N start high and fall at once.",
+        "* The clock is a digital source into the RTL: an analog 100 MHz clock would cost some thirty time",
+        "* points an edge, and the RTL sees only its events anyway. It stops when the bench drives the pins.",
+        "vclock_run clock_run 0 {uselogic}",
+        "aclock clock_run d_clk clock_source",
+        ".model clock_source d_osc(cntl_array=[0 1] freq_array=[1 1e8] duty_cycle=0.5 init_phase=180 rise_delay=20p fall_delay=20p)",
+        "xen_buffer en en_host vddd 0 sg13g2_buf_1",
+        "vrst rst_src 0 pwl(0 {vddd} 1n {vddd} 1.1n 0 40n 0 40.1n {vddd})",
+        "xrst_buffer rst_n rst_src vddd 0 sg13g2_buf_1",
+        "alogic_in [rst_n en cmp] [d_rst_n d_en d_cmp] logic_in",
+        "* one threshold, because an edge through an unknown band reads as two edges in Verilog",
+        ".model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2})",
+        "alogic [d_clk d_rst_n d_en d_cmp] [" + " ".join(f"d_{name}" for name in outputs) + "] rv_ctrl_rtl",
+        '.model rv_ctrl_rtl d_cosim simulation="ivlng" sim_args=["./rv_ctrl.vvp"]',
+        "alogic_out [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(f"{name}_logic" for name in outputs) + "] logic_out",
+        ".model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)",
+        "* results into the host's inputs",
+    ]
+    for name in outputs[len(CONTROLS):]:
+        lines += [f"x{name}_buffer {name} {name}_logic vddd 0 sg13g2_buf_1", f"c{name}_host {name} 0 5f"]
+    return lines
+
+
+def idle_deck(header, netlist):
+    """Power-down with the logic as kit-cell transistors: EN low, CLK running, trim codes at 32.
+
+    EN low clears every flop but CODE and OVR asynchronously, so the logic's state in power-down does not
+    depend on where EN fell. CODE and OVR are cleared by RST_N at the start.
+    """
+    lines = [
+        "* redvane power-down, logic as kit cells",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{KIT_CELLS}"',
+        f'.include "{ROOT}/build/rtl/rv_ctrl.spice"',
+        f'.include "{ROOT}/spice/rv_analog.spice"',
+        f'.include "{ROOT}/benches/rv_sensor.spice"',
+        ".options reltol=1e-3",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vrefp refp_src 0 1.4",
+        "rrefp refp_src vrefp 1k",
+        "vrefn refn_src 0 0.8",
+        "rrefn refn_src vrefn 1k",
+        "* the host's bias source is off with EN; a meter reads what the pin draws from its 10 Mohm",
+        "rbias_host vdda ibias_host 10meg",
+        "vibias_meter ibias_host ibias 0",
+        "ven en_src 0 0",
+        "xen_buffer en en_src vddd 0 sg13g2_buf_1",
+        "vrst rst_src 0 pwl(0 0 100n 0 100.1n {vddd})",
+        "xrst_buffer rst_n rst_src vddd 0 sg13g2_buf_1",
+        "vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 4.95n 10n)",
+        "xclk_buffer clk clk_src vddd 0 sg13g2_buf_4",
+        "vcode_high code_high 0 {vddd}",
+    ]
+    for prefix in ("ipk", "vos"):
+        for bit in range(CODE_BITS):
+            source = "code_high" if bit == 5 else "0"
+            lines.append(f"x{prefix}{bit}_buffer trim_{prefix}{bit} {source} vddd 0 sg13g2_buf_1")
+    ipk = " ".join(f"trim_ipk{b}" for b in reversed(range(CODE_BITS)))
+    vos = " ".join(f"trim_vos{b}" for b in reversed(range(CODE_BITS)))
+    outputs = " ".join(f"code{bit}" for bit in reversed(range(12)))
+    lines += [
+        f"xana vdda vddd 0 exc_p exc_n pick_p pick_n vrefp vrefn ibias {ipk} {vos} en_a refsel clamp dir preset cmp rv_analog",
+        f"xctl clk rst_n en cmp en_a refsel clamp dir preset {outputs} valid ovr vddd 0 rv_ctrl",
+    ]
+    lines += [f"c{name}_host {name} 0 5f" for name in outputs.split() + ["valid", "ovr"]]
+    lines += [
+        "xsensor exc_p exc_n pick_p pick_n rv_sensor hext=0",
+        ".save i(vdda) i(vddd) i(vrefp) i(vrefn) i(vibias_meter) v(en_a)",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def set_codes(session, ipk, vos_first, vos_second=None, switch=None):
+    """Apply the trim codes; TRIM_VOS may change once, at time switch."""
+    vos_second = vos_first if vos_second is None else vos_second
+    for bit, (a, b, c) in enumerate(zip(bits(ipk), bits(vos_first), bits(vos_second))):
+        session.command(f"alterparam ipk{bit}={a}")
+        session.command(f"alterparam vosa{bit}={b}")
+        session.command(f"alterparam vosb{bit}={c}")
+    session.command(f"alterparam vosswitch={switch if switch is not None else 1}")

@@ -1,0 +1,35 @@
+"""Clock-level timing of a conversion, shared by the benches, the trim and the model."""
+
+CLOCK = 10e-9
+EN_RISE = 0.2e-6
+SYNC_CLOCKS = 2
+START_CLOCKS = 100
+UP_CLOCKS = 250
+HALF_CLOCKS = 500
+WINDOW_CLOCKS = 2000
+
+# EN_A rises once the synchroniser has let go
+EN_A_RISE = EN_RISE + SYNC_CLOCKS * CLOCK
+
+
+def half_start(k):
+    """Start of excitation half-period k (0 is the first ramp up, with DIR high)."""
+    return EN_A_RISE + (START_CLOCKS + k * HALF_CLOCKS) * CLOCK
+
+
+def half_peak(k):
+    return half_start(k) + UP_CLOCKS * CLOCK
+
+
+def first_valid():
+    return EN_A_RISE + (START_CLOCKS + UP_CLOCKS + WINDOW_CLOCKS + 1) * CLOCK
+
+
+def direction(k):
+    """+1 while the coil current is positive (DIR high), -1 otherwise."""
+    return 1 if k % 2 == 0 else -1
+
+
+def pulse_window(k):
+    """Where a pickup pulse of half k can fall: 0.5 to 1.0 us after its start in range, with margin."""
+    return half_start(k) + 0.25e-6, half_start(k) + 1.6e-6

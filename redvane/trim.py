@@ -1,0 +1,147 @@
+"""Production trim: the peak-current code and the preamp offset code of one die, from two runs at 3.3 V and 27 C.
+
+Run 1 reads the peak current at the middle code. The gain ladder is geometric, so the code that gives
+10 mA follows from the logarithm of the reading. Run 2 applies that code, reads the peak again, and
+reads the delay mismatch at two offset codes, one on each of two successive excitation periods.
+The peak-current code comes from the secant of log(peak) through both runs, and the offset code from
+the secant of the mismatch. Changing only one code between the two offset readings keeps the pulse
+slope, and so the ns per code, the same for both.
+"""
+
+import dataclasses
+import math
+
+from . import measure
+from . import rig
+from . import sequence as seq
+
+TARGET_MA = 10.0
+STEP = 1.016
+MIDDLE = 32
+OFFSET_CODES = (24, 40)
+TRIM_VDD = 3.3
+TRIM_TEMP = 27.0
+CODES = range(0, 64)
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Reading:
+    ipk_code: int
+    peak_ma: float
+    vos_codes: tuple = ()
+    mismatch_ns: tuple = ()
+
+
+@dataclasses.dataclass
+class Result:
+    ipk_code: int
+    vos_code: int
+    readings: list
+    fingerprint_mv: float
+
+
+def clamp(code):
+    return int(min(max(code, CODES[0]), CODES[-1]))
+
+
+def ipk_from_one(code, peak_ma):
+    """The code for 10 mA from one reading and the nominal 1.6% step."""
+    if not peak_ma > 0:
+        raise TrimError(f"no excitation current at code {code}")
+    return code + math.log(TARGET_MA / peak_ma) / math.log(STEP)
+
+
+def ipk_from_two(first, second):
+    """The code for 10 mA from the secant of log(peak) against code; one reading if the codes agree."""
+    (code_a, peak_a), (code_b, peak_b) = first, second
+    if code_a == code_b:
+        return ipk_from_one(code_b, peak_b)
+    if not (peak_a > 0 and peak_b > 0):
+        raise TrimError("no excitation current in a trim run")
+    per_code = math.log(peak_b / peak_a) / (code_b - code_a)
+    if per_code <= 0:
+        raise TrimError(f"the peak current does not rise with the code ({peak_a:.3f} mA at {code_a}, {peak_b:.3f} mA at {code_b})")
+    return code_b + math.log(TARGET_MA / peak_b) / per_code
+
+
+def vos_from_two(first, second):
+    """The code where the secant of the signed mismatch against code crosses zero."""
+    (code_a, mismatch_a), (code_b, mismatch_b) = first, second
+    if code_a == code_b or mismatch_a == mismatch_b:
+        raise TrimError("the two offset readings can't give a secant")
+    return code_a - mismatch_a * (code_b - code_a) / (mismatch_b - mismatch_a)
+
+
+def signed_mismatch(time, pick, cmp, vddd, negative_half, positive_half):
+    """Rise delay of a positive pulse minus fall delay of a negative one, in seconds."""
+    fall = measure.edge_delay(time, pick, time, cmp, vddd / 2, *seq.pulse_window(negative_half), -1)
+    rise = measure.edge_delay(time, pick, time, cmp, vddd / 2, *seq.pulse_window(positive_half), +1)
+    return rise - fall
+
+
+def fingerprint(time, vint, vcm):
+    """The integrator's offset while clamped at the start, which the mismatch draw sets. In mV."""
+    at = seq.half_start(0) - 0.1e-6
+    return 1e3 * (measure.mean(time, vint, at - 50e-9, at) - measure.mean(time, vcm, at - 50e-9, at))
+
+
+class Die:
+    """A loaded rig and the conditions it runs at."""
+
+    def __init__(self, session):
+        self.session = session
+
+    def run(self, stop, vdd, vddd, temp, hext=0.0, uselogic=0, enfall=1.0):
+        s = self.session
+        s.command(f"alterparam vdd={vdd}")
+        s.command(f"alterparam vddd={vddd}")
+        s.command(f"alterparam hext={hext}")
+        s.command(f"alterparam uselogic={uselogic}")
+        s.command(f"alterparam enfall={enfall}")
+        s.command("reset")
+        # reset reloads the deck's temperature, so it is set after it
+        s.command(f"option temp={temp}")
+        s.run(f"tran 1n {stop:.9g} 0 5n")
+        names = {"time": "time", "cmp": "v(cmp)", "pick_p": "v(pick_p)", "pick_n": "v(pick_n)",
+                 "coil": "i(vcoil)", "vint": "v(xana.vint)", "vcm": "v(xana.vcm)", "idda": "i(vdda)", "iddd": "i(vddd)",
+                 "exc_p": "v(exc_p)", "exc_n": "v(exc_n)"}
+        wave = {key: s.vector(name) for key, name in names.items()}
+        wave["pick"] = wave["pick_p"] - wave["pick_n"]
+        wave["coil_ma"] = 1e3 * wave["coil"]
+        return wave
+
+
+def trim(die, vddd=1.2, log=print):
+    """Both codes of a die. log receives one line per run."""
+    readings = []
+
+    # run 1: peak current at the middle code
+    rig.set_codes(die.session, MIDDLE, MIDDLE)
+    wave = die.run(seq.half_peak(0) + 0.5e-6, TRIM_VDD, vddd, TRIM_TEMP)
+    peak = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_peak(0) + 0.5e-6)
+    readings.append(Reading(MIDDLE, peak))
+    print_fingerprint = fingerprint(wave["time"], wave["vint"], wave["vcm"])
+    first_guess = clamp(round(ipk_from_one(MIDDLE, peak)))
+    log(f"trim run 1: TRIM_IPK {MIDDLE}, peak {peak:.3f} mA, so TRIM_IPK {first_guess} next")
+
+    # run 2: that code, and the mismatch at two offset codes on successive periods
+    low, high = OFFSET_CODES
+    rig.set_codes(die.session, first_guess, low, high, seq.half_peak(2))
+    wave = die.run(seq.half_start(4) + 1.7e-6, TRIM_VDD, vddd, TRIM_TEMP)
+    peak2 = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_peak(0) + 0.5e-6)
+    try:
+        mismatch_low = signed_mismatch(wave["time"], wave["pick"], wave["cmp"], vddd, 1, 2)
+        mismatch_high = signed_mismatch(wave["time"], wave["pick"], wave["cmp"], vddd, 3, 4)
+    except measure.MeasurementError as error:
+        raise TrimError(f"trim run 2 found no mismatch to read: {error}") from None
+    readings.append(Reading(first_guess, peak2, (low, high), (1e9 * mismatch_low, 1e9 * mismatch_high)))
+    ipk_code = clamp(round(ipk_from_two((MIDDLE, peak), (first_guess, peak2))))
+    vos_code = clamp(round(vos_from_two((low, mismatch_low), (high, mismatch_high))))
+    log(f"trim run 2: TRIM_IPK {first_guess}, peak {peak2:.3f} mA; mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, "
+        f"{1e9 * mismatch_high:.2f} ns at {high}")
+    log(f"trim: TRIM_IPK {ipk_code}, TRIM_VOS {vos_code}")
+    return Result(ipk_code, vos_code, readings, print_fingerprint)

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from redvane import measure
+from redvane import model
+
+
+def test_interval_difference_of_an_ideal_triangle():
+    # 100 uT against a peak field of 1000 uT gives T0 / 10
+    excitation = model.Excitation.triangle(10.0)
+    assert model.interval_difference(excitation, 100.0) == pytest.approx(1e-6, rel=1e-3)
+    assert model.interval_difference(excitation, -40.0) == pytest.approx(-0.4e-6, rel=1e-3)
+
+
+def test_interval_difference_scales_with_the_peak():
+    assert model.interval_difference(model.Excitation.triangle(5.0), 100.0) == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_detection_delays_shift_the_difference():
+    excitation = model.Excitation.triangle(10.0)
+    # CMP rising 10 ns late and falling on time shortens T+ by 10 ns and lengthens T- by as much
+    assert model.interval_difference(excitation, 0.0, delay_rise=10e-9) == pytest.approx(-20e-9, abs=1e-11)
+    assert model.interval_difference(excitation, 0.0, delay_fall=10e-9) == pytest.approx(20e-9, abs=1e-11)
+
+
+def test_code_is_twice_the_difference_in_clocks():
+    excitation = model.Excitation.triangle(10.0)
+    # 3.7 ns of delay keeps the edges off the clock grid
+    for field in (50.0, -50.0, 23.0):
+        expected = 2 * model.interval_difference(excitation, field, 3.7e-9, 3.7e-9) / 10e-9
+        assert abs(model.code(excitation, field, 3.7e-9, 3.7e-9) - expected) <= 2
+
+
+def test_codes_move_in_steps_of_two():
+    excitation = model.Excitation.triangle(10.0)
+    codes = {model.code(excitation, field, 1.3e-9, 1.3e-9) for field in np.linspace(-100, 100, 401)}
+    assert all(code % 2 == 0 for code in codes)
+
+
+def test_span_of_the_ideal_sensor():
+    assert model.span(model.Excitation.triangle(10.0), 2.1e-9, 2.1e-9) == pytest.approx(200, abs=2)
+
+
+def test_nonlinearity_of_a_triangle_is_nil_and_of_a_bent_ramp_is_not():
+    excitation = model.Excitation.triangle(10.0)
+    assert model.nonlinearity(excitation) < 0.01
+    # a ramp that sags by half at its peak bends the transfer by more than 1%
+    bent = model.Excitation(excitation.time, excitation.current_ma * (1 - 0.5 * np.abs(excitation.current_ma) / 10))
+    assert model.nonlinearity(bent) > 1.0
+
+
+def test_excitation_from_a_short_waveform_fails():
+    time = np.linspace(0, 5e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        model.Excitation.from_waveform(time, np.zeros_like(time), 0, 0)
+
+
+def test_excitation_is_turned_to_start_positive():
+    # a negative half first, then the positive one from 7 us
+    ideal = model.Excitation.triangle(10.0, points=2001)
+    time = ideal.time + 2e-6
+    current = np.interp(np.mod(time - 7e-6, 10e-6), ideal.time, ideal.current_ma)
+    turned = model.Excitation.from_waveform(time, current, 2e-6, 7e-6)
+    assert model.interval_difference(turned, 60.0) == pytest.approx(0.6e-6, rel=1e-3)
+
+
+def test_a_core_that_does_not_switch_fails():
+    with pytest.raises(measure.MeasurementError):
+        model.code(model.Excitation.triangle(10.0), 800.0)
+
+
+def test_noise_estimate():
+    # 50 uV over 0.25 mV/ns is 0.2 ns per edge, 0.08 codes over four edges
+    assert model.noise_lsb(50e-6, 0.25e-3 / 1e-9) == pytest.approx(0.08, rel=1e-6)
