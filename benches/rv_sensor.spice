@@ -42,6 +42,10 @@ Rpick pick_1 pick_2 20
 Lpick pick_2 PICK_P 2u
 
 * interwinding capacitance
-Cw1 exc_1 PICK_P 2p
-Cw2 EXC_N PICK_N 2p
+* Each pickup end sees both excitation ends alike, so a step of both (power-down) arrives as common
+* mode, and the bridge's reversal, where one end rises as the other falls, nearly cancels.
+Cw1 exc_1 PICK_P 1p
+Cw2 exc_1 PICK_N 1p
+Cw3 EXC_N PICK_P 1p
+Cw4 EXC_N PICK_N 1p
 .ends rv_sensor

@@ -186,25 +186,32 @@ def idle(corner):
         raise measure.MeasurementError("the coil current does not decay below 0.1 mA within 1 us of EN falling")
     say("coil_decay_ns", 1e9 * (decay[0] - enfall))
 
-    # power-down current with the logic as kit cells and CLK running; EN is low from the start
+    # Power-down current with the logic as kit cells and CLK running. Only the clock moves in power-down,
+    # so the run starts from the power-down operating point and averages over whole clock periods; the
+    # logic as transistors costs some 8 s of CPU a clock period, too much for the 6 us of the definition.
     text = rig.idle_deck(corner.header, corner.netlist)
     (corner.folder / "idle.sp").write_text(text)
     session = die.session
     session.load(text)
     session.command(f"option temp={corner.temp}")
-    start, stop = IDLE_AFTER_EN, IDLE_AFTER_EN + IDLE_WINDOW
-    session.run(f"tran 1n {stop:.9g} 0 10n")
+    output = session.run(f"tran 1n {IDLE_STOP:.9g} 0 10n")
+    if any("transient op" in line.lower() for line in output):
+        raise SimulationError("the power-down operating point converged only through the transient fallback")
     time = session.vector("time")
     total = -(session.vector("i(vdda)") + session.vector("i(vddd)"))
+    start, middle, stop = IDLE_START, (IDLE_START + IDLE_STOP) / 2, IDLE_STOP
     say("ipd_ua", 1e6 * measure.mean(time, total, start, stop))
+    say("ipd_first_half_ua", 1e6 * measure.mean(time, total, start, middle))
+    say("ipd_second_half_ua", 1e6 * measure.mean(time, total, middle, stop))
     say("idda_idle_ua", -1e6 * measure.mean(time, session.vector("i(vdda)"), start, stop))
     say("iddd_idle_ua", -1e6 * measure.mean(time, session.vector("i(vddd)"), start, stop))
     for name, vector in (("irefp_na", "i(vrefp)"), ("irefn_na", "i(vrefn)"), ("iibias_na", "i(vibias_meter)")):
         say(name, 1e9 * abs(measure.mean(time, session.vector(vector), start, stop)))
 
 
-IDLE_AFTER_EN = 4e-6
-IDLE_WINDOW = 2e-6
+# twenty whole clock periods, after RST_N has let go
+IDLE_START = 101e-9
+IDLE_STOP = 301e-9
 
 BENCHES = {"excite": excite, "readout": readout, "convert": convert, "idle": idle}
 

@@ -64,12 +64,15 @@ def deck(header, netlist, halves=5, logic=False):
         ".param hext=0 uselogic=0 vosswitch=1 enfall=1",
         ".param " + " ".join(f"ipk{b}=0 vosa{b}=0 vosb{b}=0" for b in range(CODE_BITS)),
         "",
-        "* reltol 1e-3 halves the time points of these long runs; the trim run's peak current moved by 0.01%",
-        ".options reltol=1e-3",
+        "* reltol 1e-3 halves the time points of these long runs; the trim run's peak current moved by 0.01%.",
+        "* rshunt keeps a second run of the loaded circuit from stopping on a too-small step at the start.",
+        ".options reltol=1e-3 rshunt=1e12",
         "",
         "* supplies and host references",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
+        "* the host's drivers have their own supply, so the macro's rails carry the macro alone",
+        "vddd_host vddd_host 0 {vddd}",
         "vrefp refp_src 0 1.4",
         "rrefp refp_src vrefp 1k",
         "vrefn refn_src 0 0.8",
@@ -93,13 +96,13 @@ def deck(header, netlist, halves=5, logic=False):
             lines.append(f"b{name}_pick {name}_drive 0 v = {{uselogic}} * v({name}_logic) + (1 - {{uselogic}}) * v({name}_bench)")
         else:
             lines.append(f"r{name}_pick {name}_bench {name}_drive 100")
-        lines.append(f"x{name}_buffer {name} {name}_drive vddd 0 sg13g2_buf_1")
+        lines.append(f"x{name}_buffer {name} {name}_drive vddd_host 0 sg13g2_buf_1")
     for bit in range(CODE_BITS):
         lines.append(f"vipk{bit}_bench ipk{bit}_bench 0 {{ipk{bit}*vddd}}")
-        lines.append(f"xipk{bit}_buffer trim_ipk{bit} ipk{bit}_bench vddd 0 sg13g2_buf_1")
+        lines.append(f"xipk{bit}_buffer trim_ipk{bit} ipk{bit}_bench vddd_host 0 sg13g2_buf_1")
         lines.append(f"vvos{bit}_bench vos{bit}_bench 0 pwl(0 {{vosa{bit}*vddd}} {{vosswitch}} {{vosa{bit}*vddd}} "
                      f"{{vosswitch+100p}} {{vosb{bit}*vddd}})")
-        lines.append(f"xvos{bit}_buffer trim_vos{bit} vos{bit}_bench vddd 0 sg13g2_buf_1")
+        lines.append(f"xvos{bit}_buffer trim_vos{bit} vos{bit}_bench vddd_host 0 sg13g2_buf_1")
     ipk = " ".join(f"trim_ipk{b}" for b in reversed(range(CODE_BITS)))
     vos = " ".join(f"trim_vos{b}" for b in reversed(range(CODE_BITS)))
     lines += [
@@ -132,9 +135,9 @@ def logic_lines():
         "vclock_run clock_run 0 {uselogic}",
         "aclock clock_run d_clk clock_source",
         ".model clock_source d_osc(cntl_array=[0 1] freq_array=[1 1e8] duty_cycle=0.5 init_phase=180 rise_delay=20p fall_delay=20p)",
-        "xen_buffer en en_host vddd 0 sg13g2_buf_1",
+        "xen_buffer en en_host vddd_host 0 sg13g2_buf_1",
         "vrst rst_src 0 pwl(0 {vddd} 1n {vddd} 1.1n 0 40n 0 40.1n {vddd})",
-        "xrst_buffer rst_n rst_src vddd 0 sg13g2_buf_1",
+        "xrst_buffer rst_n rst_src vddd_host 0 sg13g2_buf_1",
         "alogic_in [rst_n en cmp] [d_rst_n d_en d_cmp] logic_in",
         "* one threshold, because an edge through an unknown band reads as two edges in Verilog",
         ".model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2})",
@@ -153,7 +156,8 @@ def idle_deck(header, netlist):
     """Power-down with the logic as kit-cell transistors: EN low, CLK running, trim codes at 32.
 
     EN low clears every flop but CODE and OVR asynchronously, so the logic's state in power-down does not
-    depend on where EN fell. CODE and OVR are cleared by RST_N at the start.
+    depend on where EN fell. RST_N clears CODE and OVR at the start, so the operating point holds no
+    undecided latch.
     """
     lines = [
         "* redvane power-down, logic as kit cells",
@@ -163,9 +167,12 @@ def idle_deck(header, netlist):
         f'.include "{ROOT}/build/rtl/rv_ctrl.spice"',
         f'.include "{ROOT}/spice/rv_analog.spice"',
         f'.include "{ROOT}/benches/rv_sensor.spice"',
+        "* no rshunt here: 1e12 ohm on some 6000 nodes would add up to 20 nA to the idle current",
         ".options reltol=1e-3",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
+        "* the host's drivers have their own supply, so the macro's rails carry the macro alone",
+        "vddd_host vddd_host 0 {vddd}",
         "vrefp refp_src 0 1.4",
         "rrefp refp_src vrefp 1k",
         "vrefn refn_src 0 0.8",
@@ -174,17 +181,17 @@ def idle_deck(header, netlist):
         "rbias_host vdda ibias_host 10meg",
         "vibias_meter ibias_host ibias 0",
         "ven en_src 0 0",
-        "xen_buffer en en_src vddd 0 sg13g2_buf_1",
-        "vrst rst_src 0 pwl(0 0 100n 0 100.1n {vddd})",
-        "xrst_buffer rst_n rst_src vddd 0 sg13g2_buf_1",
+        "xen_buffer en en_src vddd_host 0 sg13g2_buf_1",
+        "vrst rst_src 0 pwl(0 0 20n 0 20.1n {vddd})",
+        "xrst_buffer rst_n rst_src vddd_host 0 sg13g2_buf_1",
         "vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 4.95n 10n)",
-        "xclk_buffer clk clk_src vddd 0 sg13g2_buf_4",
+        "xclk_buffer clk clk_src vddd_host 0 sg13g2_buf_4",
         "vcode_high code_high 0 {vddd}",
     ]
     for prefix in ("ipk", "vos"):
         for bit in range(CODE_BITS):
             source = "code_high" if bit == 5 else "0"
-            lines.append(f"x{prefix}{bit}_buffer trim_{prefix}{bit} {source} vddd 0 sg13g2_buf_1")
+            lines.append(f"x{prefix}{bit}_buffer trim_{prefix}{bit} {source} vddd_host 0 sg13g2_buf_1")
     ipk = " ".join(f"trim_ipk{b}" for b in reversed(range(CODE_BITS)))
     vos = " ".join(f"trim_vos{b}" for b in reversed(range(CODE_BITS)))
     outputs = " ".join(f"code{bit}" for bit in reversed(range(12)))

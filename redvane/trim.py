@@ -1,10 +1,11 @@
 """Production trim: the peak-current code and the preamp offset code of one die, from two runs at 3.3 V and 27 C.
 
-Run 1 reads the peak current at the middle code. The gain ladder is geometric, so the code that gives
-10 mA follows from the logarithm of the reading. Run 2 applies that code, reads the peak again, and
-reads the delay mismatch at two offset codes, one on each of two successive excitation periods.
-The peak-current code comes from the secant of log(peak) through both runs, and the offset code from
-the secant of the mismatch. Changing only one code between the two offset readings keeps the pulse
+Run 1 reads the peak current of the first ramp at the middle code. The gain ladder is geometric, so
+the code that gives 10 mA follows from the logarithm of the reading. Run 2 applies that code, reads
+the first ramp's peak again, the peak of a later, settled half-period, and the delay mismatch at two
+offset codes, one on each of two successive excitation periods. The secant of log(peak) through the
+two first ramps gives the die's own step, and the settled peak is pulled to 10 mA along it. The
+offset code comes from the secant of the mismatch. Changing only one code between the two offset readings keeps the pulse
 slope, and so the ns per code, the same for both.
 """
 
@@ -55,17 +56,21 @@ def ipk_from_one(code, peak_ma):
     return code + math.log(TARGET_MA / peak_ma) / math.log(STEP)
 
 
-def ipk_from_two(first, second):
-    """The code for 10 mA from the secant of log(peak) against code; one reading if the codes agree."""
+def ipk_settled(first, second, settled_ma):
+    """The code for a settled peak of 10 mA, from the settled peak at the second reading's code and the
+    die's step, which the two first-ramp readings give."""
     (code_a, peak_a), (code_b, peak_b) = first, second
+    if not settled_ma > 0:
+        raise TrimError(f"no settled excitation current at code {code_b}")
     if code_a == code_b:
-        return ipk_from_one(code_b, peak_b)
+        return ipk_from_one(code_b, settled_ma)
     if not (peak_a > 0 and peak_b > 0):
         raise TrimError("no excitation current in a trim run")
+    # the secant of log(peak) against code
     per_code = math.log(peak_b / peak_a) / (code_b - code_a)
     if per_code <= 0:
         raise TrimError(f"the peak current does not rise with the code ({peak_a:.3f} mA at {code_a}, {peak_b:.3f} mA at {code_b})")
-    return code_b + math.log(TARGET_MA / peak_b) / per_code
+    return code_b + math.log(TARGET_MA / settled_ma) / per_code
 
 
 def vos_from_two(first, second):
@@ -133,15 +138,16 @@ def trim(die, vddd=1.2, log=print):
     rig.set_codes(die.session, first_guess, low, high, seq.half_peak(2))
     wave = die.run(seq.half_start(4) + 1.7e-6, TRIM_VDD, vddd, TRIM_TEMP)
     peak2 = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_peak(0) + 0.5e-6)
+    settled = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(2), seq.half_start(3))
     try:
         mismatch_low = signed_mismatch(wave["time"], wave["pick"], wave["cmp"], vddd, 1, 2)
         mismatch_high = signed_mismatch(wave["time"], wave["pick"], wave["cmp"], vddd, 3, 4)
     except measure.MeasurementError as error:
         raise TrimError(f"trim run 2 found no mismatch to read: {error}") from None
     readings.append(Reading(first_guess, peak2, (low, high), (1e9 * mismatch_low, 1e9 * mismatch_high)))
-    ipk_code = clamp(round(ipk_from_two((MIDDLE, peak), (first_guess, peak2))))
+    ipk_code = clamp(round(ipk_settled((MIDDLE, peak), (first_guess, peak2), settled)))
     vos_code = clamp(round(vos_from_two((low, mismatch_low), (high, mismatch_high))))
-    log(f"trim run 2: TRIM_IPK {first_guess}, peak {peak2:.3f} mA; mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, "
+    log(f"trim run 2: TRIM_IPK {first_guess}, peak {peak2:.3f} mA, settled {settled:.3f} mA; mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, "
         f"{1e9 * mismatch_high:.2f} ns at {high}")
     log(f"trim: TRIM_IPK {ipk_code}, TRIM_VOS {vos_code}")
     return Result(ipk_code, vos_code, readings, print_fingerprint)

@@ -25,24 +25,37 @@ def test_log_secant_finds_code_32_where_a_linear_one_gives_30():
     readings = [(16, scale * gain(16)), (48, scale * gain(48))]
     linear = 16 + (10 - readings[0][1]) * 32 / (readings[1][1] - readings[0][1])
     assert round(linear) == 30
-    assert round(trim.ipk_from_two(*readings)) == 32
-    assert round(trim.ipk_from_two(*readings[::-1])) == 32
+    assert round(trim.ipk_settled(*readings, readings[1][1])) == 32
+    assert round(trim.ipk_settled(*readings[::-1], readings[0][1])) == 32
 
 
 def test_log_secant_takes_the_die_step_over_the_nominal():
     # a ladder with 2% steps: the secant must use the measured step
     readings = [(32, 8.0), (40, 8.0 * 1.02 ** 8)]
-    code = trim.ipk_from_two(*readings)
+    code = trim.ipk_settled(*readings, readings[1][1])
     assert 8.0 * 1.02 ** (code - 32) == pytest.approx(10.0, rel=1e-9)
 
 
+def test_settled_peak_is_pulled_along_the_die_step():
+    # first ramps read 4% low; the die's step is 1.6%; the settled peak at code 35 is 9.7 mA
+    first = (32, 0.96 * 9.0)
+    second = (35, 0.96 * 9.0 * 1.016 ** 3)
+    code = trim.ipk_settled(first, second, 9.7)
+    assert 9.7 * 1.016 ** (code - 35) == pytest.approx(10.0, rel=1e-9)
+    # a 2% step on this die gives fewer codes than the nominal 1.6%
+    steeper = trim.ipk_settled((32, 8.0), (35, 8.0 * 1.02 ** 3), 9.7)
+    assert steeper < code
+    with pytest.raises(trim.TrimError):
+        trim.ipk_settled(first, second, 0.0)
+
+
 def test_equal_codes_fall_back_to_one_reading():
-    assert trim.ipk_from_two((32, 10.0), (32, 10.0)) == pytest.approx(32.0)
+    assert trim.ipk_settled((32, 9.0), (32, 9.0), 10.0) == pytest.approx(32.0)
 
 
 def test_falling_peak_is_refused():
     with pytest.raises(trim.TrimError):
-        trim.ipk_from_two((24, 10.0), (40, 9.0))
+        trim.ipk_settled((24, 10.0), (40, 9.0), 9.0)
 
 
 def test_no_current_is_refused():

@@ -1,0 +1,138 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix that went
+in. Figures are from schematic simulations at the corner named.
+
+Excitation path
+---------------
+
+Clamp left VINT low at the valley
+   The clamp switch carried the 2 uA input current, so VINT sat 2 mV below VCM at each valley and
+   the V-to-I cut off. Both reference switches now open while CLAMP is high.
+
+VINT kicked at clamp release
+   VINT dropped 20 to 28 mV for about 30 ns because the integrator's output stage had too little gm
+   at high frequency. A 20 uA input stage, a 60 uA output stage and Cc = 0.6 pF took the unity-gain
+   frequency from 8.7 to 26 MHz. The kick is now 11 to 21 mV for about 10 ns.
+
+V-to-I lagged the ramp by 35 ns
+   Its loop crossed over at 2 to 5 MHz. Cc went from 2 to 0.8 pF, and 0.2 pF from VINT and from the
+   sense node to the ladder taps cancel the ladder's pole. It now crosses at 5 to 10 MHz with 64 to
+   75 degrees of margin.
+
+Ramp intercept moved with the trim code
+   A resistor at the grounded end of the VINT ladder gave a fixed offset in the sense voltage, so
+   the intercept was -26 ns at code 0. Lengthening the VCM end of the feedback ladder by 460 ohm
+   makes the offset scale with the gain.
+
+V-to-I stuck at its low rail after enable
+   It railed while VCM rose and took microseconds to recover, because the output device was off and
+   the amplifier had 2.3 mV of drive. A gate-floor detector (a 1/40 replica of the output device with
+   a 1 uA load) now pulls the first stage down near the rail.
+
+Passive VCM moved with the V-to-I's input current
+   VCM moved by 5 to 15 mV as the current of the V-to-I input network changed along the ramp. The
+   V-to-I now buffers VCM for its own network.
+
+Coil node at 4.1 V at power-down
+   A strong gate pull-down stopped the sink before the bridge's PMOS switches closed. The pull-down
+   is now weak (0.5 um / 2 um).
+
+Steering NMOS saw 3.7 V
+   The steering devices opened about 10 ns after EN fell while the output device still conducted,
+   which dragged SINK to -0.2 V at fast_hot. Long-L inverters and 1 pF delay the steering by about
+   80 ns, so the output device is off first and SINK stays above 1.5 V.
+
+Integrator loop bench railed
+   The DC inductor of the loop break made VREFN equal VCM, which the divider pushed towards 1.4 V.
+   Both references are 1.1 V in that bench.
+
+VCM buffer margin
+   The VCM buffer had 48 degrees at fast_hot. Its output stage went from 30 to 60 uA, with
+   Cc = 1.5 pF and Rz = 2 k, giving 71 to 75 degrees.
+
+Readout chain
+-------------
+
+Pickup coil rang with the preamp input
+   With 20 k bias resistors, the 2 uH coil and the input capacitance rang near 300 MHz at about
+   8 mV with a Q in the hundreds. The bias resistors are now 1 k to VCM with 2 k across the coil,
+   which damp it for 1% of signal.
+
+Preamp gain too low
+   An input pair of W = 80 um gave too little gm, and the load needed for a gain of 10 put the output
+   common mode at 1.4 V, leaving the PMOS 0.45 V. W = 160 um with an 11.2 k load gives a gain of
+   10.0 at an output common mode of 0.9 V.
+
+Offset trim step too small
+   The step came out at 0.19 mV per code. The trim arm resistors went from 1.25 k to 1.61 k, which
+   gives 0.25 mV per code.
+
+Latch regeneration on slow ramps
+   The hysteresis bench stopped with "timestep too small" at slow_cold with a 2 ns maximum step. A
+   0.5 ns maximum step cures it.
+
+Logic
+-----
+
+Resets low at time zero
+   A reset that is low from time zero gives Icarus no edge, so flops stay unknown, and d_cosim passes
+   an input only when it changes. Benches give EN and RST_N a falling edge before the first clock.
+
+Two edges for one in the bridge
+   An adc_bridge with in_low below in_high sends each edge through X, and Verilog counts 0, X, 1 as
+   two rising edges. Both thresholds are VDDD/2.
+
+Logic leakage in power-down
+   At fast_hot the logic as kit cells draws about 3 uA from VDDD with EN low and CLK running, 1.6 uA
+   of cell leakage and 1.4 uA from the clock inside the latch-based clock gate. The plan allowed
+   0.8 uA. The row's total still has room, and the idle bench reports both rails.
+
+Sensor model
+------------
+
+Loop through the interwinding capacitance
+   Taking the core field from the coil's inner current closed a loop through the pickup and the
+   2 pF interwinding capacitance that rang at about 60 MHz. The field now follows the terminal
+   current.
+
+Pulses eight times too high
+   A branch memory that relaxed towards the magnetisation fed back on itself and snapped. The memory
+   now flips only where the field is past Hc by three transition widths, where both branches are
+   saturated.
+
+Bistable starting state
+   The operating point could start in either state. A current that decays as exp(-t / 1 ns) pins
+   the memory to the state parameter.
+
+Benches and integration
+-----------------------
+
+Level-shifter outputs shorted to their inputs
+   The analog top first named the 3.3 V copies of REFSEL, CLAMP and the others with the same letters
+   in lower case. ngspice does not tell case apart, so each level shifter's output was its own input
+   and the integrator never ramped. The 3.3 V nets now end in _hv.
+
+Cost of a clock in the analog solver
+   With the 100 MHz clock as an analog source through a kit buffer into d_cosim, a run took about
+   thirty time points an edge, some 150 s of CPU for each microsecond. The clock is now a digital
+   source straight into the RTL, which sees only events anyway; the controls still reach the macro
+   through kit buffers with real edges. The same 1.6 us start went from 249 s to 40 s.
+
+Second run of a loaded circuit stopped
+   After a trim run of 4.2 us, the next run of the same loaded circuit stopped at 0.49 us with a
+   too-small step at VREFP, while a first run with the same codes passed. rshunt = 1e12 in the
+   rig's options cures it.
+
+First ramp reads low
+   The first ramp after enable peaks about 4% below the settled ramps at typical, because the
+   references and VCM are still settling. A trim on the first ramp alone would set the wrong code.
+   The trim now takes the die's step from the two first ramps and pulls a settled peak to 10 mA.
+
+Logic as transistors is too slow for a whole active sequence
+   The synthesised logic has 327 kit cells, and 600 ns of it active cost 15 to 25 minutes of CPU.
+   The idle bench therefore drops EN at the first positive peak with the logic in d_cosim, and takes
+   the power-down current in a second run with the logic as kit-cell transistors, EN low and CLK
+   running. EN low clears every flop but CODE and OVR without a clock, so the logic's state in
+   power-down does not depend on when EN fell.
