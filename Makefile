@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 VENV := build/venv/bin/python
 VENV_STAMP := build/venv/.installed
 
-.PHONY: all netlist rtl bench test sweep clean
+.PHONY: all netlist rtl bench test sweep plots clean
 
 all: $(VENV_STAMP) netlist rtl
 
@@ -51,6 +51,15 @@ build/rtl/rv_ctrl.spice: rtl/rv_ctrl.sv flow/synth.tcl flow/verilog_to_spice.py
 # one bench at one corner
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the main job: conversions across the field range, whole circuit at the typical corner
+SWEEP_FIELDS ?= -100 -50 0 50 100
+sweep: all
+	REDVANE_FIELDS="$(SWEEP_FIELDS)" signoff sim $(CONFIG) convert --corner typical
+
+# the datasheet's curves, from the sweep's run folder
+plots:
+	$(VENV) -m redvane.plots
 
 # the tests and the whole sign-off
 test: all

@@ -120,10 +120,20 @@ Cost of a clock in the analog solver
    source straight into the RTL, which sees only events anyway; the controls still reach the macro
    through kit buffers with real edges. The same 1.6 us start went from 249 s to 40 s.
 
+Too-small steps at start-up with reltol 1e-3
+   reltol = 1e-3 halved the time points of the rig's long runs, but at some trim codes a run
+   stopped 0.27 us after EN_A rose, with a too-small step at VREFP, while the V-to-I came out of its
+   start-up. rshunt and gmin did not cure it reliably. The rig keeps the project's reltol = 1e-4,
+   which passed every code tried, at twice the CPU time. The start-up transient itself is still
+   open in the V-to-I.
+
 Second run of a loaded circuit stopped
-   After a trim run of 4.2 us, the next run of the same loaded circuit stopped at 0.49 us with a
-   too-small step at VREFP, while a first run with the same codes passed. rshunt = 1e12 in the
-   rig's options cures it.
+   After a trim run of 4.2 us, the next run of the same circuit after alterparam and reset stopped at
+   0.49 us with a too-small step at VREFP, while a first run with the same codes passed. rshunt =
+   1e12 cured it once and not the next time. Each run now loads the same deck text afresh; with the
+   same seed ngspice draws the same mismatch (checked on a lone sg13_hv_nmos, same drain current to
+   all digits in three loads), and every bench prints the die's fingerprint from the trim and from
+   the measuring run.
 
 First ramp reads low
    The first ramp after enable peaks about 4% below the settled ramps at typical, because the

@@ -5,9 +5,14 @@
 Each prints its figures as 'name = value' and exits non-zero when a run or a measure fails.
 """
 
+import concurrent.futures
+import json
+import multiprocessing
 import os
 import sys
 from pathlib import Path
+
+import numpy
 
 from . import measure
 from . import model
@@ -38,7 +43,7 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def open_die(corner, logic=False, halves=5):
+def open_die(corner, logic=False, halves=5, log_name="ngspice.log"):
     # d_cosim lowers the case of its path, so the module is linked into the run folder
     os.chdir(corner.folder)
     if logic:
@@ -50,12 +55,11 @@ def open_die(corner, logic=False, halves=5):
         link.symlink_to(module)
     text = rig.deck(corner.header, corner.netlist, halves=halves, logic=logic)
     (corner.folder / "rig.sp").write_text(text)
-    session = Session(log=corner.folder / "ngspice.log")
+    session = Session(log=corner.folder / log_name)
     for path in sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")):
         session.command(f"osdi {path}")
     session.command("set num_threads=1")
-    session.load(text)
-    return trimming.Die(session)
+    return trimming.Die(session, text)
 
 
 def trimmed(corner, logic=False):
@@ -63,7 +67,7 @@ def trimmed(corner, logic=False):
     result = trimming.trim(die, vddd=1.2, log=lambda line: print(line, flush=True))
     say("trim_ipk", result.ipk_code)
     say("trim_vos", result.vos_code)
-    rig.set_codes(die.session, result.ipk_code, result.vos_code)
+    rig.set_codes(die, result.ipk_code, result.vos_code)
     return die, result
 
 
@@ -115,21 +119,35 @@ def measure_level(time, values, at):
     return float(part.mean())
 
 
-def conversion(die, corner, field, enfall=1.0):
-    """The whole circuit with the logic from EN to the first result, at a field in uT."""
-    stop = seq.first_valid() + 0.1e-6 if enfall >= 1.0 else enfall + 0.6e-6
-    wave = die.run(stop, corner.vdd, corner.vddd, corner.temp, hext=field, uselogic=1, enfall=enfall)
-    for name in ["valid", "ovr"] + [f"code{bit}" for bit in range(12)]:
-        wave[name] = die.session.vector(f"v({name})")
+def conversion(corner, codes, field, enfall=1.0):
+    """The whole circuit with the logic from EN to the first result, at a field in uT.
+
+    Icarus's VVP runs once in a process, so each conversion loads the rig in a child process of its own.
+    The rig's text is the trim's with the logic's lines added after it, and the fingerprint shows that
+    the analog part is the same die.
+    """
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        wave = pool.submit(_conversion_run, corner, codes, field, enfall).result()
     valid = measure.crossings(wave["time"], wave["valid"], corner.vddd / 2, "rise")
     if len(valid) == 0:
         raise measure.MeasurementError(f"no VALID at {field:g} uT")
     return wave, float(valid[0])
 
 
+def _conversion_run(corner, codes, field, enfall):
+    die = open_die(corner, logic=True, log_name=f"conversion_{field:+g}.log")
+    rig.set_codes(die, *codes)
+    stop = seq.first_valid() + 0.1e-6 if enfall >= 1.0 else enfall + 0.6e-6
+    wave = die.run(stop, corner.vdd, corner.vddd, corner.temp, hext=field, uselogic=1, enfall=enfall)
+    for name in ["valid", "ovr"] + [f"code{bit}" for bit in range(12)]:
+        wave[name] = die.session.vector(f"v({name})")
+    return wave
+
+
 def convert(corner):
     fields = [float(word) for word in os.environ.get("REDVANE_FIELDS", "50 -50").split()]
-    die, result = trimmed(corner, logic=True)
+    die, result = trimmed(corner)
 
     # block run for the model: the chain at the corner, bench-driven
     wave = die.run(seq.half_start(3) + 0.05e-6, corner.vdd, corner.vddd, corner.temp)
@@ -138,12 +156,16 @@ def convert(corner):
     excitation = model.Excitation.from_waveform(wave["time"], wave["coil_ma"], seq.half_start(1), seq.half_start(2))
     say("model_delay_rise_ns", 1e9 * rise)
     say("model_delay_fall_ns", 1e9 * fall)
+    keep = (wave["time"] >= seq.half_start(1)) & (wave["time"] <= seq.half_start(3))
+    numpy.savez_compressed(corner.folder / "block_run.npz", **{name: wave[name][keep] for name in ("time", "coil_ma", "pick", "cmp")})
 
     # whole circuit with the logic; EN drops after the first code at the first field
     codes = {}
     for index, field in enumerate(fields):
         enfall = seq.first_valid() + 20e-9 if index == 0 else 1.0
-        wave, valid = conversion(die, corner, field, enfall)
+        wave, valid = conversion(corner, (result.ipk_code, result.vos_code), field, enfall)
+        if index == 0:
+            check_fingerprint(result, wave)
         codes[field] = read_code(wave, valid + 5e-9, corner.vddd)
         overrange = measure_level(wave["time"], wave["ovr"], valid + 5e-9) > corner.vddd / 2
         label = f"{field:+g}".replace("+", "p").replace("-", "m").replace(".", "_")
@@ -159,6 +181,8 @@ def convert(corner):
             say("exc_n_min_after_en_v", float(wave["exc_n"][after].min()))
             say("coil_at_en_fall_ma", float(abs(wave["coil_ma"][wave["time"] >= enfall][0])))
 
+    (corner.folder / "codes.json").write_text(json.dumps({"codes": {f"{field:g}": code for field, code in codes.items()},
+                                                          "delay_rise": rise, "delay_fall": fall}))
     if 50.0 in codes and -50.0 in codes:
         span = codes[50.0] - codes[-50.0]
         model_span = model.span(excitation, rise, fall)
@@ -172,7 +196,7 @@ def convert(corner):
 def idle(corner):
     # EN drops at the first positive peak, with the logic in d_cosim driving the macro
     die = open_die(corner, logic=True)
-    rig.set_codes(die.session, trimming.MIDDLE, trimming.MIDDLE)
+    rig.set_codes(die, trimming.MIDDLE, trimming.MIDDLE)
     enfall = seq.half_peak(0)
     wave = die.run(enfall + 1.0e-6, corner.vdd, corner.vddd, corner.temp, uselogic=1, enfall=enfall)
     after = wave["time"] >= enfall
@@ -192,6 +216,7 @@ def idle(corner):
     text = rig.idle_deck(corner.header, corner.netlist)
     (corner.folder / "idle.sp").write_text(text)
     session = die.session
+    session.command("remcirc")
     session.load(text)
     session.command(f"option temp={corner.temp}")
     output = session.run(f"tran 1n {IDLE_STOP:.9g} 0 10n")

@@ -64,10 +64,6 @@ def deck(header, netlist, halves=5, logic=False):
         ".param hext=0 uselogic=0 vosswitch=1 enfall=1",
         ".param " + " ".join(f"ipk{b}=0 vosa{b}=0 vosb{b}=0" for b in range(CODE_BITS)),
         "",
-        "* reltol 1e-3 halves the time points of these long runs; the trim run's peak current moved by 0.01%.",
-        "* rshunt keeps a second run of the loaded circuit from stopping on a too-small step at the start.",
-        ".options reltol=1e-3 rshunt=1e12",
-        "",
         "* supplies and host references",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
@@ -167,8 +163,6 @@ def idle_deck(header, netlist):
         f'.include "{ROOT}/build/rtl/rv_ctrl.spice"',
         f'.include "{ROOT}/spice/rv_analog.spice"',
         f'.include "{ROOT}/benches/rv_sensor.spice"',
-        "* no rshunt here: 1e12 ohm on some 6000 nodes would add up to 20 nA to the idle current",
-        ".options reltol=1e-3",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
         "* the host's drivers have their own supply, so the macro's rails carry the macro alone",
@@ -208,11 +202,11 @@ def idle_deck(header, netlist):
     return "\n".join(lines)
 
 
-def set_codes(session, ipk, vos_first, vos_second=None, switch=None):
+def set_codes(die, ipk, vos_first, vos_second=None, switch=None):
     """Apply the trim codes; TRIM_VOS may change once, at time switch."""
     vos_second = vos_first if vos_second is None else vos_second
     for bit, (a, b, c) in enumerate(zip(bits(ipk), bits(vos_first), bits(vos_second))):
-        session.command(f"alterparam ipk{bit}={a}")
-        session.command(f"alterparam vosa{bit}={b}")
-        session.command(f"alterparam vosb{bit}={c}")
-    session.command(f"alterparam vosswitch={switch if switch is not None else 1}")
+        die.command(f"alterparam ipk{bit}={a}")
+        die.command(f"alterparam vosa{bit}={b}")
+        die.command(f"alterparam vosb{bit}={c}")
+    die.command(f"alterparam vosswitch={switch if switch is not None else 1}")

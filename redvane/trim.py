@@ -95,13 +95,34 @@ def fingerprint(time, vint, vcm):
 
 
 class Die:
-    """A loaded rig and the conditions it runs at."""
+    """The rig of one die, and the conditions it runs at.
 
-    def __init__(self, session):
+    Each run loads the same deck text afresh, with the same seed, which draws the same mismatch; a
+    second run after reset alone stopped on a too-small step at the start. Codes set with set_codes
+    are kept across runs.
+    """
+
+    def __init__(self, session, text):
         self.session = session
+        self.text = text
+        self.codes = {}
+        self.loaded = False
+
+    def command(self, text):
+        if text.startswith("alterparam "):
+            name, value = text.split(None, 1)[1].split("=")
+            self.codes[name.strip()] = value.strip()
+        else:
+            self.session.command(text)
 
     def run(self, stop, vdd, vddd, temp, hext=0.0, uselogic=0, enfall=1.0):
         s = self.session
+        if self.loaded:
+            s.command("remcirc")
+        s.load(self.text)
+        self.loaded = True
+        for name, value in self.codes.items():
+            s.command(f"alterparam {name}={value}")
         s.command(f"alterparam vdd={vdd}")
         s.command(f"alterparam vddd={vddd}")
         s.command(f"alterparam hext={hext}")
@@ -125,7 +146,7 @@ def trim(die, vddd=1.2, log=print):
     readings = []
 
     # run 1: peak current at the middle code
-    rig.set_codes(die.session, MIDDLE, MIDDLE)
+    rig.set_codes(die, MIDDLE, MIDDLE)
     wave = die.run(seq.half_peak(0) + 0.5e-6, TRIM_VDD, vddd, TRIM_TEMP)
     peak = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_peak(0) + 0.5e-6)
     readings.append(Reading(MIDDLE, peak))
@@ -135,7 +156,7 @@ def trim(die, vddd=1.2, log=print):
 
     # run 2: that code, and the mismatch at two offset codes on successive periods
     low, high = OFFSET_CODES
-    rig.set_codes(die.session, first_guess, low, high, seq.half_peak(2))
+    rig.set_codes(die, first_guess, low, high, seq.half_peak(2))
     wave = die.run(seq.half_start(4) + 1.7e-6, TRIM_VDD, vddd, TRIM_TEMP)
     peak2 = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_peak(0) + 0.5e-6)
     settled = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(2), seq.half_start(3))
