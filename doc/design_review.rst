@@ -81,3 +81,38 @@ Findings of the first review
      - A linear 6-bit gain ladder has 2.8% steps at its low end.
      - The ladder is geometric, 1.6% per code.
      - ``tests/test_trim.py`` (geometric step law) and ``excite``.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan brought three more cases. Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The two trim runs changed both codes at once. Pulse slope follows the square of the current,
+       so the ns per code differed between the runs and the offset secant crossed zero at +1.9 mV,
+       some 15 ns of mismatch at 10 mA. On a slow die the low-current run lost its pulses.
+     - Run 1 reads the peak at the middle code and sets TRIM_IPK from the geometric step. Run 2
+       holds that code and reads the mismatch at TRIM_VOS 24 and 40 on two successive periods, so
+       only the offset code changes between the two readings.
+     - ``tests/test_trim.py``, and ``readout`` (``delay_mismatch``, ``delay_mismatch_mc``).
+   * - 2
+     - A linear secant on the geometric gain ladder landed two codes low on a typical die, 9.62 mA
+       at 27 C and 9.47 mA at 70 C, and no row ran a typical die hot.
+     - The trim interpolates the logarithm of the peak current against the code. The project's own
+       row ``ipk_trimmed_temperature`` runs ``excite`` on a typical die at 0 and 70 C.
+     - ``tests/test_trim.py`` (the two-code case), ``excite`` (``ipk_trimmed_temperature``).
+   * - 3
+     - A host that drops EN a few hundred ps after the clock edge that loads CODE lets a runt clock
+       pulse through an AND gate, and CODE can hold a value that was never measured.
+     - The clock reaches the flops through the kit's latch-based gate (``sg13g2_lgcp_1``) enabled
+       by the raw EN, so a pulse that has started always completes.
+     - Not simulated at transistor level yet. The hold of CODE's flops against EN's asynchronous
+       clear at that edge is open and stands in ``signoff/pending``.

@@ -21,7 +21,9 @@ from . import sequence as seq
 from . import trim as trimming
 from .ngspice import Session, SimulationError
 
-FINGERPRINT_TOLERANCE_MV = 0.3
+# The clamped integrator offset moves by about 0.1 mV from 27 C, 3.3 V to 70 C, 3.6 V at fast_hot, while
+# another mismatch draw moves it by its sigma.
+FINGERPRINT_TOLERANCE_MV = 0.5
 
 
 class Corner:

@@ -88,17 +88,23 @@ def edge_delay(pick_time, pick, cmp_time, cmp, level, start, stop, polarity):
 
 def ramp_intercept(time, current, start, stop, low=0.2, high=0.6):
     """Zero crossing of the straight line fitted to |current| between low and high of its peak in the window,
-    relative to start (the valley)."""
+    relative to start (the valley).
+
+    The fit takes the one stretch that rises from low to high without leaving that band, the last one
+    before the current first reaches high, so a glitch at the bridge's reversal is left out.
+    """
     part_time, part = window(time, np.abs(np.asarray(current, float)), start, stop)
     peak = part.max()
     if peak <= 0:
         raise MeasurementError("the ramp has no current")
-    top = int(np.argmax(part))
-    rising_time, rising = part_time[:top + 1], part[:top + 1]
-    keep = (rising >= low * peak) & (rising <= high * peak)
-    if keep.sum() < 3:
+    top = int(np.argmax(part >= high * peak))
+    below = np.nonzero(part[:top] < low * peak)[0]
+    if len(below) == 0:
+        raise MeasurementError("the ramp starts above the lower fitting level")
+    first = below[-1] + 1
+    if top + 1 - first < 3:
         raise MeasurementError("too few samples on the ramp to fit a line")
-    slope, offset = np.polyfit(rising_time[keep] - start, rising[keep], 1)
+    slope, offset = np.polyfit(part_time[first:top + 1] - start, part[first:top + 1], 1)
     if slope <= 0:
         raise MeasurementError("the ramp does not rise")
     return float(-offset / slope)

@@ -12,6 +12,16 @@ from . import sequence as seq
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+SUPPLIES = [
+    "vdda vdda 0 {vdd}",
+    "vddd vddd 0 {vddd}",
+    "* the host's drivers have their own supply, so the macro's rails carry the macro alone",
+    "vddd_host vddd_host 0 {vddd}",
+    "vrefp refp_src 0 1.4",
+    "rrefp refp_src vrefp 1k",
+    "vrefn refn_src 0 0.8",
+    "rrefn refn_src vrefn 1k",
+]
 CONTROLS = ("en_a", "refsel", "clamp", "dir", "preset")
 CODE_BITS = 6
 
@@ -62,17 +72,13 @@ def deck(header, netlist, halves=5, logic=False):
         f'.include "{ROOT}/spice/rv_analog.spice"',
         f'.include "{ROOT}/benches/rv_sensor.spice"',
         ".param hext=0 uselogic=0 vosswitch=1 enfall=1",
+        "* With EN low at time zero, many nodes have no DC path, and the operating point failed at ss, 3.0 V",
+        "* and 70 C. 1 Tohm on each node gives them one; some 6000 nodes at 3.6 V would carry 20 nA in all.",
+        ".options rshunt=1e12",
         ".param " + " ".join(f"ipk{b}=0 vosa{b}=0 vosb{b}=0" for b in range(CODE_BITS)),
         "",
         "* supplies and host references",
-        "vdda vdda 0 {vdd}",
-        "vddd vddd 0 {vddd}",
-        "* the host's drivers have their own supply, so the macro's rails carry the macro alone",
-        "vddd_host vddd_host 0 {vddd}",
-        "vrefp refp_src 0 1.4",
-        "rrefp refp_src vrefp 1k",
-        "vrefn refn_src 0 0.8",
-        "rrefn refn_src vrefn 1k",
+        *SUPPLIES,
         f"ven_host en_host 0 pwl(0 {{vddd}} 1n {{vddd}} 1.1n 0 {seq.EN_RISE:.12g} 0 {seq.EN_RISE + 100e-12:.12g} {{vddd}} "
         "{enfall} {vddd} {enfall+100p} 0)",
         "* host bias: 10 uA while the host's EN is high, 10 Mohm output resistance",
@@ -163,14 +169,7 @@ def idle_deck(header, netlist):
         f'.include "{ROOT}/build/rtl/rv_ctrl.spice"',
         f'.include "{ROOT}/spice/rv_analog.spice"',
         f'.include "{ROOT}/benches/rv_sensor.spice"',
-        "vdda vdda 0 {vdd}",
-        "vddd vddd 0 {vddd}",
-        "* the host's drivers have their own supply, so the macro's rails carry the macro alone",
-        "vddd_host vddd_host 0 {vddd}",
-        "vrefp refp_src 0 1.4",
-        "rrefp refp_src vrefp 1k",
-        "vrefn refn_src 0 0.8",
-        "rrefn refn_src vrefn 1k",
+        *SUPPLIES,
         "* the host's bias source is off with EN; a meter reads what the pin draws from its 10 Mohm",
         "rbias_host vdda ibias_host 10meg",
         "vibias_meter ibias_host ibias 0",

@@ -82,6 +82,14 @@ def test_ramp_intercept_of_a_delayed_ramp():
     assert measure.ramp_intercept(time, current + 0.2, 0.5e-6, 2.9e-6) == pytest.approx(20e-9 - 50e-9, abs=1e-10)
 
 
+def test_ramp_intercept_ignores_a_glitch_at_the_reversal():
+    time = np.linspace(0, 3e-6, 3001)
+    current = np.clip(4e6 * (time - 0.52e-6), 0, None)
+    # a 5 mA spike 5 ns after the valley
+    current = np.where((time > 0.504e-6) & (time < 0.507e-6), 5.0, current)
+    assert measure.ramp_intercept(time, current, 0.5e-6, 2.9e-6) == pytest.approx(20e-9, abs=1e-10)
+
+
 def test_ramp_intercept_of_negative_current_uses_magnitude():
     time = np.linspace(0, 3e-6, 3001)
     current = -np.clip(4e6 * (time - 0.52e-6), 0, None) * 1e-3 * 1e3

@@ -1,0 +1,105 @@
+Redvane datasheet
+=================
+
+Redvane turns one axis of a ring-core micro-fluxgate into a signed 12-bit code. It drives the
+excitation coil with a 100 kHz bipolar triangle of 10 mA peak, and measures how long the core sits
+in its positive state against its negative state. The difference is proportional to the external
+field along the axis, and the logic counts it at 100 MHz on both clock edges over two excitation
+periods, so +100 uT reads as +200. The first code is ready 23.53 us after EN rises, and a new one
+follows every 20 us while EN stays high.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - VDDA, VDDD, VSS
+     - supply
+     - 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V
+     - analog supply, logic supply, common ground and substrate
+   * - EXC_P, EXC_N
+     - output
+     - 3.3 V
+     - excitation coil, 10 mA peak either way
+   * - PICK_P, PICK_N
+     - input
+     - near 1.1 V
+     - pickup coil, biased to VCM inside the macro
+   * - VREFP, VREFN
+     - input
+     - 1.40 V, 0.80 V
+     - host references, open in power-down
+   * - IBIAS
+     - input
+     - 10 uA
+     - host bias current while EN is high
+   * - CLK
+     - input
+     - 1.2 V
+     - 100 MHz, may keep running in power-down
+   * - RST_N, EN
+     - input
+     - 1.2 V
+     - asynchronous reset of CODE and OVR, enable
+   * - TRIM_IPK[5:0], TRIM_VOS[5:0]
+     - input
+     - 1.2 V
+     - peak-current and preamp-offset trim codes, set per die
+   * - CODE[11:0], VALID, OVR
+     - output
+     - 1.2 V
+     - two's-complement code, one-clock strobe, over-range
+
+Operation
+---------
+
+After EN rises, a two-flop synchroniser releases the logic on the second clock edge. For 100
+clocks the integrator is clamped to VCM, the bridge points positive and the comparator is preset
+high, so the biases settle. The integrator then ramps for 250 clocks to the first positive peak of
+the coil current, where the comparator is released and the first window of 2000 clocks starts. At
+its end CODE and OVR are loaded and VALID is high for one clock. Windows follow back to back.
+
+The excitation period is 500 clocks of ramp up and down, reversed by the bridge at each valley, so
+the coil current is a triangle whose slope is continuous through zero. The up and down ramps are
+250 and 249 clocks long, and the integrator is clamped for the last clock of each period, so the
+V-to-I never cuts off at the valley.
+
+CODE is 2 (T+ - T-) / 10 ns, where T+ and T- are the times the core spends in each state during
+one period. It moves in steps of 2. A window that sees fewer than four comparator transitions sets
+OVR, because beyond about 700 uT the core no longer switches.
+
+When EN falls, every flop but CODE and OVR is cleared at once, the bridge turns both PMOS switches
+on so that the coil current freewheels through VDDA, and every path from VREFP, VREFN, IBIAS and
+VDDA opens. CODE and OVR keep their values until RST_N or the next result.
+
+Trim
+----
+
+Each die gets two codes, found from two short runs at 3.3 V and 27 C. The peak-current code sets
+the gain of the V-to-I on a geometric ladder of 1.6% per code (0.6 to 1.65), and the offset code
+moves the preamp's offset by 0.25 mV per code, with code 32 in the middle. The procedure is
+``redvane/trim.py``:
+
+1. At TRIM_IPK 32, read the peak current of the first ramp, and take the code for 10 mA from the
+   logarithm of the reading.
+2. At that code, read the first ramp again, the peak of a settled half-period, and the delay
+   mismatch at TRIM_VOS 24 on one excitation period and at TRIM_VOS 40 on the next. The die's
+   own step comes from the two first-ramp readings, and the settled peak is pulled to 10 mA along
+   it. The offset code is where the secant of the mismatch crosses zero.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Curves
+------
+
+.. image:: excitation_period.png
+
+.. image:: code_against_field.png
