@@ -95,11 +95,22 @@ moves the preamp's offset by 0.25 mV per code, with code 32 in the middle. The p
 Results
 -------
 
-RESULTS_TABLE
+The table of results, with the run that made each figure, is in the README. Every figure is from
+the schematic; nothing is drawn or extracted yet. In short, at the typical corner after trim: peak
+coil current 9.95 mA, delay mismatch 0.024 ns, first code 23.53 us after EN, 5.72 mA from VDDA
+while converting, a span of 204 codes from -50 to +50 uT, and 3.04 uA in power-down at fast_hot
+with CLK running.
 
 Curves
 ------
 
+Both plots come from the ``convert`` bench at the typical corner in the sign-off run, drawn by
+``make plots`` (``redvane/plots.py``). The first is the block run that feeds the model: one
+excitation period after trim, with the pickup pulses and CMP, from the schematic.
+
 .. image:: excitation_period.png
+
+The second is the model's code across the field range, from that block run's coil current and
+detection delays, with the whole circuit's first codes at -50 and +50 uT.
 
 .. image:: code_against_field.png

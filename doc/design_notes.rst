@@ -127,6 +127,14 @@ Too-small steps at start-up with reltol 1e-3
    which passed every code tried, at twice the CPU time. The start-up transient itself is still
    open in the V-to-I.
 
+Too-small steps in the sign-off run
+   In the sign-off run, 5 of the 32 runs of ``delay_mismatch_mc`` stopped on a too-small step while
+   the comparator regenerated on a pickup pulse (sample 6 in its second trim run, sample 8 at 0 C
+   and 3.6 V in its measuring run), and the typical die at 0 C of ``ipk_trimmed_temperature``
+   stopped 6.9 us into its measuring run with the trouble at VREFP. The rig allows a 5 ns step, and
+   the comparator's hysteresis bench needed a 0.5 ns maximum step for the same kind of failure.
+   Not fixed yet, and both rows stand in ``signoff/pending``.
+
 Second run of a loaded circuit stopped
    After a trim run of 4.2 us, the next run of the same circuit after alterparam and reset stopped at
    0.49 us with a too-small step at VREFP, while a first run with the same codes passed. rshunt =

@@ -28,7 +28,44 @@ mirrors the host's IBIAS into each block.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (leaf cells netlisted from xschem, analog top with estimated
+wire loads), simulated by `signoff run signoff/redvane.toml` in a clean clone, the run that CI makes.
+Nothing is drawn or extracted yet. Rows marked pending stand in `signoff/pending`.
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench | State |
+|---|---|---|---|---|---|---|
+| ipk_trimmed (mA) | 9.5 to 10.5 | 9.95 | 10.10 | 9.81 | excite | met |
+| ipk_trimmed_temperature (mA, typical die at 0 and 70 C) | 9.5 to 10.5 | 0 C: no figure, 70 C: 9.80 | | | excite | pending |
+| delay_mismatch (ns) | 5 or less | 0.024 | 0.082 | 0.002 | readout | met on the schematic, extraction pending |
+| delay_mismatch_mc (ns, 8 samples at 0 and 70 C, 3.0 and 3.6 V) | 5 or less | worst 1.61 over 27 runs, 5 runs stopped | | | readout | pending |
+| first_code (us) | 30 or less | 23.53 | 23.53 | 23.53 | convert | met |
+| idle_current (uA) | 5 or less | | | 3.04 | idle | met |
+| active_current (mA) | 13 or less | 5.72 | | | convert | met |
+| span_typical (codes) | 190 to 210 | 204 | | | convert | met |
+| code_plus50 (codes) | 92 to 108 | 103 | 101 | 104 | convert | met |
+| model_span (%) | 3 or less | 0 | | | convert | met |
+| pm_integrator (deg) | 45 or more | 64.3 | 68.7 | 59.3 | loop_int | met |
+| pm_vtoi (deg, worst of 0.5, 5 and 10.5 mA) | 45 or more | 68.8 | 73.0 | 64.4 | loop_vtoi | met |
+| nonlinearity, code_noise | 0.5 %FS, 1 LSB | | | | model | not built |
+| logic_bench, logic_reset, route_violations, slack_slow, slack_fast | | | | | logic, flow | not built |
+
+Other figures of the same run, for the review's cases:
+
+| Figure | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| trim codes TRIM_IPK / TRIM_VOS | 34 / 32 | 53 / 32 | 14 / 32 | excite |
+| ramp intercept, two halves (ns from the valley) | -17.3, -18.3 | -17.4, -20.4 | -14.9, -15.3 | excite |
+| CODE at -50 uT | -101 | -99 | -104 | convert |
+| span, whole circuit and model (codes) | 204, 204 | 200, 200 | 208, 208 | convert |
+| coil nodes within 0.5 us of EN falling after the first code (V) | 2.96 to 3.34 | 2.67 to 3.05 | 3.24 to 3.63 | convert |
+| coil current when EN falls at the first peak, untrimmed (mA) | | | 12.6 | idle |
+| coil nodes within 1 us of that (V) | | | 3.20 to 3.64 | idle |
+| VREFP, VREFN, IBIAS in power-down (nA) | | | 0.090, 0.070, 0.027 | idle |
+| VDDA, VDDD in power-down (uA) | | | 0.010, 3.03 | idle |
+
+A whole-circuit conversion (26 us, the logic in d_cosim) takes about 10 minutes of CPU, most of it
+in the device models: the V-to-I's 64-tap trim holds half of the 900 devices, and every run keeps
+reltol at 1e-4. The whole CI run took CI_MINUTES minutes on 8 cores.
 
 ## Running it
 
