@@ -65,7 +65,9 @@ Other figures of the same run, for the review's cases:
 
 A whole-circuit conversion (26 us, the logic in d_cosim) takes about 10 minutes of CPU, most of it
 in the device models: the V-to-I's 64-tap trim holds half of the 900 devices, and every run keeps
-reltol at 1e-4. The whole CI run took CI_MINUTES minutes on 8 cores.
+reltol at 1e-4. The one whole CI run made here took 72 minutes on 8 cores (52 of them in the
+sign-off's spec check), against an aim of 30, and its planted-fault run then timed out at fast_hot,
+so the excite bench now allows 45 minutes a run and a whole CI run can take up to about 95.
 
 ## Running it
 
