@@ -135,6 +135,12 @@ Too-small steps in the sign-off run
    the comparator's hysteresis bench needed a 0.5 ns maximum step for the same kind of failure.
    Not fixed yet, and both rows stand in ``signoff/pending``.
 
+Planted fault timed out at fast_hot
+   With the sense resistor drawn twice as wide, the trim runs out of range and the excitation runs
+   at 16.5 mA at fast_hot. That run of ``excite`` took over the bench's 20 minutes, so the fault's
+   row gave an error rather than a miss and the fault did not count as caught. The trimmed benches
+   now allow 45 and 30 minutes a run.
+
 Second run of a loaded circuit stopped
    After a trim run of 4.2 us, the next run of the same circuit after alterparam and reset stopped at
    0.49 us with a too-small step at VREFP, while a first run with the same codes passed. rshunt =
