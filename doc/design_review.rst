@@ -57,7 +57,9 @@ Findings of the first review
        and a span one step off fails ``model_span``.
      - CMP is sampled on both clock edges, so codes move in steps of 2.
      - ``tests/test_model.py`` (steps of 2), ``tests/test_ctrl.py`` (half-clock steps), ``convert``
-       (``span_typical``, ``model_span``).
+       (``span_typical``, ``model_span``). The whole circuit's first codes are odd (103 and -101 at
+       typical in the sign-off run), because the window's first period still settles after enable,
+       so the two periods of that window quantize differently.
    * - 7
      - major
      - Amplifier offsets and a V-to-I cut off at the valley put a pedestal and a dead time under the
