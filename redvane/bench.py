@@ -64,8 +64,8 @@ def open_die(corner, logic=False, halves=5, log_name="ngspice.log"):
     return trimming.Die(session, text)
 
 
-def trimmed(corner, logic=False):
-    die = open_die(corner, logic=logic)
+def trimmed(corner):
+    die = open_die(corner)
     result = trimming.trim(die, vddd=1.2, log=lambda line: print(line, flush=True))
     say("trim_ipk", result.ipk_code)
     say("trim_vos", result.vos_code)
