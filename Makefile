@@ -17,7 +17,10 @@ VENV_STAMP := build/venv/.installed
 
 .PHONY: all netlist rtl bench test sweep plots clean
 
-all: $(VENV_STAMP) netlist rtl
+all: $(VENV_STAMP) netlist rtl layout
+
+# drawn cells: build/layout/*.gds from the Magic scripts in layout/
+include layout/layout.mk layout/preamp.mk
 
 # Python for the benches, the trim and the model
 $(VENV_STAMP): requirements.txt

@@ -64,10 +64,11 @@ high, so the biases settle. The integrator then ramps for 250 clocks to the firs
 the coil current, where the comparator is released and the first window of 2000 clocks starts. At
 its end CODE and OVR are loaded and VALID is high for one clock. Windows follow back to back.
 
-The excitation period is 500 clocks of ramp up and down, reversed by the bridge at each valley, so
-the coil current is a triangle whose slope is continuous through zero. The up and down ramps are
-250 and 249 clocks long, and the integrator is clamped for the last clock of each period, so the
-V-to-I never cuts off at the valley.
+The integrator ramps up and down once every 500 clocks (one REFSEL period), and the bridge reverses
+the coil at each valley, so the excitation period is 1000 clocks (100 kHz) and the coil current is a
+triangle whose slope is continuous through zero. The up and down ramps are 250 and 249 clocks long,
+and the integrator is clamped for the last clock of each REFSEL period, so the V-to-I never cuts off
+at the valley.
 
 CODE is 2 (T+ - T-) / 10 ns, where T+ and T- are the times the core spends in each state during
 one period. It moves in steps of 2. A window that sees fewer than four comparator transitions sets

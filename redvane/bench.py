@@ -45,7 +45,7 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def open_die(corner, logic=False, halves=5, log_name="ngspice.log"):
+def open_die(corner, logic=False, readout=False, halves=5, hext=0.0, log_name="ngspice.log"):
     # d_cosim lowers the case of its path, so the module is linked into the run folder
     os.chdir(corner.folder)
     if logic:
@@ -55,13 +55,16 @@ def open_die(corner, logic=False, halves=5, log_name="ngspice.log"):
         link = corner.folder / "rv_ctrl.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(module)
-    text = rig.deck(corner.header, corner.netlist, halves=halves, logic=logic)
-    (corner.folder / "rig.sp").write_text(text)
+    if readout:
+        text = rig.readout_deck(corner.header, corner.netlist, halves=halves)
+    else:
+        text = rig.deck(corner.header, corner.netlist, halves=halves, logic=logic, hext=hext)
+    (corner.folder / ("readout.sp" if readout else "rig.sp")).write_text(text)
     session = Session(log=corner.folder / log_name)
     for path in sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")):
         session.command(f"osdi {path}")
     session.command("set num_threads=1")
-    return trimming.Die(session, text)
+    return trimming.Die(session, text, trimming.READOUT_PROBES if readout else trimming.WHOLE_PROBES)
 
 
 def trimmed(corner):
@@ -73,8 +76,7 @@ def trimmed(corner):
     return die, result
 
 
-def check_fingerprint(result, wave):
-    now = trimming.fingerprint(wave["time"], wave["vint"], wave["vcm"])
+def check_fingerprint(result, now):
     say("fingerprint_trim_mv", result.fingerprint_mv)
     say("fingerprint_mv", now)
     if abs(now - result.fingerprint_mv) > FINGERPRINT_TOLERANCE_MV:
@@ -82,28 +84,50 @@ def check_fingerprint(result, wave):
                               "so the measuring run is not the trimmed die")
 
 
+def integrator_fingerprint(wave):
+    return trimming.fingerprint(wave["time"], wave["vint"], wave["vcm"])
+
+
 def excite(corner):
-    die, result = trimmed(corner)
+    die = open_die(corner)
+    result = trimming.trim_ipk(die, vddd=1.2, log=lambda line: print(line, flush=True))
+    say("trim_ipk", result.ipk_code)
+    rig.set_codes(die, result.ipk_code, trimming.MIDDLE)
     stop = seq.half_start(3) + 0.1e-6
     wave = die.run(stop, corner.vdd, corner.vddd, corner.temp)
-    check_fingerprint(result, wave)
+    check_fingerprint(result, integrator_fingerprint(wave))
     say("ipk_ma", measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(1), seq.half_start(3)))
     for half in (1, 2):
         intercept = measure.ramp_intercept(wave["time"], wave["coil_ma"], seq.half_start(half), seq.half_peak(half))
         say(f"ramp_intercept_ns_half{half}", 1e9 * intercept)
+    # VCM over the settled period, which the pickup's common mode must not move
+    _, vcm = measure.window(wave["time"], wave["vcm"], seq.half_start(1), seq.half_start(3))
+    say("vcm_pp_mv", 1e3 * float(vcm.max() - vcm.min()))
 
 
-def delays(wave, vddd):
-    fall = measure.edge_delay(wave["time"], wave["pick"], wave["time"], wave["cmp"], vddd / 2, *seq.pulse_window(1), -1)
-    rise = measure.edge_delay(wave["time"], wave["pick"], wave["time"], wave["cmp"], vddd / 2, *seq.pulse_window(2), +1)
+def first_ramp(corner):
+    """The untrimmed first ramp's peak at the middle gain code, at the corner."""
+    die = open_die(corner)
+    rig.set_codes(die, trimming.MIDDLE, trimming.MIDDLE)
+    wave = die.run(seq.half_peak(0) + trimming.FIRST_RAMP_MARGIN, corner.vdd, corner.vddd, corner.temp)
+    say("ipk_untrimmed_ma", trimming.first_ramp_peak(wave))
+
+
+def delays(wave, vddd, negative_half=1, positive_half=2):
+    fall = measure.edge_delay(wave["time"], wave["pick"], wave["time"], wave["cmp"], vddd / 2, *seq.pulse_window(negative_half), -1)
+    rise = measure.edge_delay(wave["time"], wave["pick"], wave["time"], wave["cmp"], vddd / 2, *seq.pulse_window(positive_half), +1)
     return rise, fall
 
 
 def readout(corner):
-    die, result = trimmed(corner)
-    wave = die.run(seq.half_start(2) + 1.7e-6, corner.vdd, corner.vddd, corner.temp)
-    check_fingerprint(result, wave)
-    rise, fall = delays(wave, corner.vddd)
+    """The readout chain alone: offset trim at 3.3 V and 27 C, then pulses of both polarities at the corner."""
+    die = open_die(corner, readout=True)
+    result = trimming.trim_vos(die, vddd=1.2, log=lambda line: print(line, flush=True))
+    say("trim_vos", result.vos_code)
+    rig.set_vos(die, trimming.MIDDLE, result.vos_code, first_at=seq.half_start(0) - trimming.READOUT_FINGERPRINT_LEAD / 2)
+    wave = die.run(seq.half_start(1) + seq.PULSE_END, corner.vdd, corner.vddd, corner.temp)
+    check_fingerprint(result, trimming.preamp_fingerprint(wave))
+    rise, fall = delays(wave, corner.vddd, negative_half=0, positive_half=1)
     say("delay_rise_ns", 1e9 * rise)
     say("delay_fall_ns", 1e9 * fall)
     say("mismatch_ns", 1e9 * abs(rise - fall))
@@ -128,9 +152,7 @@ def conversion(corner, codes, field, enfall=1.0):
     The rig's text is the trim's with the logic's lines added after it, and the fingerprint shows that
     the analog part is the same die.
     """
-    context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
-        wave = pool.submit(_conversion_run, corner, codes, field, enfall).result()
+    wave = _conversion_run(corner, codes, field, enfall)
     valid = measure.crossings(wave["time"], wave["valid"], corner.vddd / 2, "rise")
     if len(valid) == 0:
         raise measure.MeasurementError(f"no VALID at {field:g} uT")
@@ -138,7 +160,7 @@ def conversion(corner, codes, field, enfall=1.0):
 
 
 def _conversion_run(corner, codes, field, enfall):
-    die = open_die(corner, logic=True, log_name=f"conversion_{field:+g}.log")
+    die = open_die(corner, logic=True, hext=field, log_name=f"conversion_{field:+g}.log")
     rig.set_codes(die, *codes)
     stop = seq.first_valid() + 0.1e-6 if enfall >= 1.0 else enfall + 0.6e-6
     wave = die.run(stop, corner.vdd, corner.vddd, corner.temp, hext=field, uselogic=1, enfall=enfall)
@@ -147,13 +169,31 @@ def _conversion_run(corner, codes, field, enfall):
     return wave
 
 
+def _conversion_summary(corner, codes, field, enfall):
+    """One conversion in a child process, reduced to what the bench prints."""
+    wave, valid = conversion(corner, codes, field, enfall)
+    summary = {"code": read_code(wave, valid + 5e-9, corner.vddd),
+               "ovr": int(measure_level(wave["time"], wave["ovr"], valid + 5e-9) > corner.vddd / 2),
+               "valid": valid, "fingerprint": integrator_fingerprint(wave)}
+    if enfall < 1.0:
+        after = (wave["time"] >= enfall) & (wave["time"] <= enfall + 0.5e-6)
+        summary.update({
+            "iactive_ma": -1e3 * measure.mean(wave["time"], wave["idda"], seq.half_peak(0), seq.half_peak(0) + seq.WINDOW_CLOCKS * seq.CLOCK),
+            "exc_p_max_after_en_v": float(wave["exc_p"][after].max()),
+            "exc_p_min_after_en_v": float(wave["exc_p"][after].min()),
+            "exc_n_max_after_en_v": float(wave["exc_n"][after].max()),
+            "exc_n_min_after_en_v": float(wave["exc_n"][after].min()),
+            "coil_at_en_fall_ma": float(abs(wave["coil_ma"][wave["time"] >= enfall][0]))})
+    return summary
+
+
 def convert(corner):
     fields = [float(word) for word in os.environ.get("REDVANE_FIELDS", "50 -50").split()]
     die, result = trimmed(corner)
 
     # block run for the model: the chain at the corner, bench-driven
     wave = die.run(seq.half_start(3) + 0.05e-6, corner.vdd, corner.vddd, corner.temp)
-    check_fingerprint(result, wave)
+    check_fingerprint(result, integrator_fingerprint(wave))
     rise, fall = delays(wave, corner.vddd)
     excitation = model.Excitation.from_waveform(wave["time"], wave["coil_ma"], seq.half_start(1), seq.half_start(2))
     say("model_delay_rise_ns", 1e9 * rise)
@@ -161,27 +201,25 @@ def convert(corner):
     keep = (wave["time"] >= seq.half_start(1)) & (wave["time"] <= seq.half_start(3))
     numpy.savez_compressed(corner.folder / "block_run.npz", **{name: wave[name][keep] for name in ("time", "coil_ma", "pick", "cmp")})
 
-    # whole circuit with the logic; EN drops after the first code at the first field
+    # whole circuit with the logic, the fields side by side; EN drops after the first code at the first field
+    enfalls = [seq.first_valid() + 20e-9 if index == 0 else 1.0 for index in range(len(fields))]
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(fields), mp_context=context) as pool:
+        jobs = [pool.submit(_conversion_summary, corner, (result.ipk_code, result.vos_code), field, enfall)
+                for field, enfall in zip(fields, enfalls)]
+        summaries = [job.result() for job in jobs]
     codes = {}
-    for index, field in enumerate(fields):
-        enfall = seq.first_valid() + 20e-9 if index == 0 else 1.0
-        wave, valid = conversion(corner, (result.ipk_code, result.vos_code), field, enfall)
-        if index == 0:
-            check_fingerprint(result, wave)
-        codes[field] = read_code(wave, valid + 5e-9, corner.vddd)
-        overrange = measure_level(wave["time"], wave["ovr"], valid + 5e-9) > corner.vddd / 2
+    for index, (field, summary) in enumerate(zip(fields, summaries)):
+        check_fingerprint(result, summary["fingerprint"])
+        codes[field] = summary["code"]
         label = f"{field:+g}".replace("+", "p").replace("-", "m").replace(".", "_")
         say(f"code_{label}", codes[field])
-        say(f"ovr_{label}", int(overrange))
+        say(f"ovr_{label}", summary["ovr"])
         if index == 0:
-            say("t_valid_us", 1e6 * (valid - seq.EN_RISE))
-            say("iactive_ma", -1e3 * measure.mean(wave["time"], wave["idda"], seq.half_peak(0), seq.half_peak(0) + seq.WINDOW_CLOCKS * seq.CLOCK))
-            after = (wave["time"] >= enfall) & (wave["time"] <= enfall + 0.5e-6)
-            say("exc_p_max_after_en_v", float(wave["exc_p"][after].max()))
-            say("exc_p_min_after_en_v", float(wave["exc_p"][after].min()))
-            say("exc_n_max_after_en_v", float(wave["exc_n"][after].max()))
-            say("exc_n_min_after_en_v", float(wave["exc_n"][after].min()))
-            say("coil_at_en_fall_ma", float(abs(wave["coil_ma"][wave["time"] >= enfall][0])))
+            say("t_valid_us", 1e6 * (summary["valid"] - seq.EN_RISE))
+            for name in ("iactive_ma", "exc_p_max_after_en_v", "exc_p_min_after_en_v", "exc_n_max_after_en_v",
+                         "exc_n_min_after_en_v", "coil_at_en_fall_ma"):
+                say(name, summary[name])
 
     (corner.folder / "codes.json").write_text(json.dumps({"codes": {f"{field:g}": code for field, code in codes.items()},
                                                           "delay_rise": rise, "delay_fall": fall}))
@@ -207,6 +245,12 @@ def idle(corner):
     say("exc_p_min_after_en_v", float(wave["exc_p"][after].min()))
     say("exc_n_max_after_en_v", float(wave["exc_n"][after].max()))
     say("exc_n_min_after_en_v", float(wave["exc_n"][after].min()))
+    # EN_A must fall with EN, whatever the clock does
+    en_fall = measure.crossings(wave["time"], die.session.vector("v(en)"), corner.vddd / 2, "fall")
+    en_a_fall = measure.crossings(wave["time"], die.session.vector("v(en_a)"), corner.vddd / 2, "fall")
+    if len(en_fall) == 0 or len(en_a_fall) == 0:
+        raise measure.MeasurementError("EN or EN_A does not fall in the idle run")
+    say("en_a_fall_ns", 1e9 * (en_a_fall[-1] - en_fall[-1]))
     decay = measure.crossings(wave["time"][after], abs(wave["coil_ma"][after]), 0.1, "fall")
     if len(decay) == 0:
         raise measure.MeasurementError("the coil current does not decay below 0.1 mA within 1 us of EN falling")
@@ -240,7 +284,7 @@ def idle(corner):
 IDLE_START = 101e-9
 IDLE_STOP = 301e-9
 
-BENCHES = {"excite": excite, "readout": readout, "convert": convert, "idle": idle}
+BENCHES = {"excite": excite, "first_ramp": first_ramp, "readout": readout, "convert": convert, "idle": idle}
 
 
 def main(argv=sys.argv[1:]):

@@ -51,23 +51,34 @@ def mean(time, values, start, stop):
     return float(np.trapezoid(part, part_time) / (part_time[-1] - part_time[0]))
 
 
-def pulse_peak(time, values, start, stop, polarity):
-    """Time and value of the largest excursion of the given sign (+1 or -1) inside the window."""
+def pulse_peak(time, values, start, stop, polarity, top=0.9):
+    """Time and value of the largest excursion of the given sign (+1 or -1) inside the window.
+
+    A parabola is fitted by least squares to the samples above top of the extreme, so the time of a
+    flat-topped pulse does not follow the simulator's step pattern; with fewer than four such samples
+    it goes through the three samples round the extreme.
+    """
     if polarity not in (1, -1):
         raise MeasurementError("polarity is +1 or -1")
     part_time, part = window(time, values, start, stop)
-    index = int(np.argmax(polarity * part))
-    if polarity * part[index] <= 0:
+    signed = polarity * part
+    index = int(np.argmax(signed))
+    if signed[index] <= 0:
         raise MeasurementError(f"no {'positive' if polarity > 0 else 'negative'} pulse between {start:g} s and {stop:g} s")
-    # parabola through the three samples round the extreme
-    if 0 < index < len(part) - 1:
-        t = part_time[index - 1:index + 2]
-        y = part[index - 1:index + 2]
-        a, b, _ = np.polyfit(t - t[1], y, 2)
+    first = last = index
+    while first > 0 and signed[first - 1] >= top * signed[index]:
+        first -= 1
+    while last < len(part) - 1 and signed[last + 1] >= top * signed[index]:
+        last += 1
+    if last - first + 1 < 4:
+        first, last = max(index - 1, 0), min(index + 1, len(part) - 1)
+    if last - first + 1 >= 3:
+        t = part_time[first:last + 1] - part_time[index]
+        a, b, c = np.polyfit(t, part[first:last + 1], 2)
         if a * polarity < 0:
             shift = -b / (2 * a)
-            if abs(shift) <= max(t[2] - t[1], t[1] - t[0]):
-                return float(t[1] + shift), float(np.polyval([a, b, _], shift))
+            if t[0] <= shift <= t[-1]:
+                return float(part_time[index] + shift), float(np.polyval([a, b, c], shift))
     return float(part_time[index]), float(part[index])
 
 

@@ -26,7 +26,8 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 
 # Messages after which the results of a run are worthless
 FATAL = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                   r"could not find|unable to open|no such vector|too (few|many) parameters")
+                   r"could not find|unable to open|no such vector|too (few|many) parameters|"
+                   r"no such command|command '\w+' skipped|no such device")
 
 
 def _library_path():
@@ -73,11 +74,14 @@ class Session:
         return 0
 
     def command(self, text):
+        """Run one command and fail on any error that ngspice prints for it."""
         start = len(self.lines)
         self.lib.ngSpice_Command(text.encode())
         if self.exited:
             raise SimulationError(f"ngspice exited during '{text}'")
-        return self.lines[start:]
+        out = self.lines[start:]
+        self.check(out, f"running '{text}'")
+        return out
 
     def load(self, deck_text):
         """Load a whole deck (title line first). Control sections are not run."""
@@ -95,7 +99,6 @@ class Session:
     def run(self, analysis):
         """Run an analysis such as 'tran 1n 20u' and fail on any error message."""
         out = self.command(analysis)
-        self.check(out, analysis)
         if not self.vector_names():
             raise SimulationError(f"'{analysis}' produced no vectors")
         return out

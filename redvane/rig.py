@@ -8,13 +8,20 @@ mismatch draw of the loaded circuit is kept.
 import os
 from pathlib import Path
 
+import numpy as np
+
 from . import sequence as seq
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 SUPPLIES = [
-    "vdda vdda 0 {vdd}",
-    "vddd vddd 0 {vddd}",
+    "* the host's supplies: bond wire and board, with decoupling at the pins",
+    "vdda vdda_host 0 {vdd}",
+    "rdda_host vdda_host vdda 0.2",
+    "cdda_host vdda 0 100n",
+    "vddd vddd_src 0 {vddd}",
+    "rddd_host vddd_src vddd 0.2",
+    "cddd_host vddd 0 100n",
     "* the host's drivers have their own supply, so the macro's rails carry the macro alone",
     "vddd_host vddd_host 0 {vddd}",
     "vrefp refp_src 0 1.4",
@@ -62,8 +69,9 @@ def control_steps(halves):
     }
 
 
-def deck(header, netlist, halves=5, logic=False):
-    """The deck text for a die. header and netlist are the files that signoff hands a command bench."""
+def deck(header, netlist, halves=5, logic=False, hext=0.0):
+    """The deck text for a die at a field hext (uT). header and netlist are the files that signoff hands a
+    command bench."""
     lines = [
         "* redvane bench rig",
         f'.include "{header}"',
@@ -71,11 +79,12 @@ def deck(header, netlist, halves=5, logic=False):
         f'.include "{KIT_CELLS}"',
         f'.include "{ROOT}/spice/rv_analog.spice"',
         f'.include "{ROOT}/benches/rv_sensor.spice"',
-        ".param hext=0 uselogic=0 vosswitch=1 enfall=1",
+        ".param hext=0 uselogic=0 enfall=1",
         "* With EN low at time zero, many nodes have no DC path, and the operating point failed at ss, 3.0 V",
         "* and 70 C. 1 Tohm on each node gives them one; some 6000 nodes at 3.6 V would carry 20 nA in all.",
         ".options rshunt=1e12",
-        ".param " + " ".join(f"ipk{b}=0 vosa{b}=0 vosb{b}=0" for b in range(CODE_BITS)),
+        ".param " + " ".join(f"ipk{b}=0" for b in range(CODE_BITS)),
+        VOS_PARAMS,
         "",
         "* supplies and host references",
         *SUPPLIES,
@@ -102,9 +111,7 @@ def deck(header, netlist, halves=5, logic=False):
     for bit in range(CODE_BITS):
         lines.append(f"vipk{bit}_bench ipk{bit}_bench 0 {{ipk{bit}*vddd}}")
         lines.append(f"xipk{bit}_buffer trim_ipk{bit} ipk{bit}_bench vddd_host 0 sg13g2_buf_1")
-        lines.append(f"vvos{bit}_bench vos{bit}_bench 0 pwl(0 {{vosa{bit}*vddd}} {{vosswitch}} {{vosa{bit}*vddd}} "
-                     f"{{vosswitch+100p}} {{vosb{bit}*vddd}})")
-        lines.append(f"xvos{bit}_buffer trim_vos{bit} vos{bit}_bench vddd_host 0 sg13g2_buf_1")
+        lines += vos_drive(bit)
     ipk = " ".join(f"trim_ipk{b}" for b in reversed(range(CODE_BITS)))
     vos = " ".join(f"trim_vos{b}" for b in reversed(range(CODE_BITS)))
     lines += [
@@ -117,8 +124,9 @@ def deck(header, netlist, halves=5, logic=False):
     ]
     if logic:
         lines += logic_lines()
+    lines += pacer(pulse_times(halves, hext))
     lines += [
-        ".save v(valid) v(ovr) " + " ".join(f"v(code{bit})" for bit in range(12)) if logic else "*",
+        ".save v(valid) v(ovr) v(en) v(en_a) " + " ".join(f"v(code{bit})" for bit in range(12)) if logic else "*",
         ".save v(cmp) v(pick_p) v(pick_n) i(vcoil) i(vdda) i(vddd) v(xana.vint) v(xana.vcm) v(exc_p) v(exc_n)",
         ".end",
     ]
@@ -201,11 +209,167 @@ def idle_deck(header, netlist):
     return "\n".join(lines)
 
 
+VOS_PARAMS = ".param vosfirst=1e-9 vosswitch=1 " + " ".join(f"voss{b}=0 vosa{b}=0 vosb{b}=0" for b in range(CODE_BITS))
+
+
+def vos_drive(bit, buffered=True):
+    """One TRIM_VOS bit: the start code, code a from time vosfirst, code b from vosswitch. A pin-set bit
+    comes from a kit buffer, or from a 1 kohm source where the bench has no logic to stand for."""
+    source = (f"vvos{bit}_bench vos{bit}_bench 0 pwl(0 {{voss{bit}*vddd}} {{vosfirst}} {{voss{bit}*vddd}} "
+              f"{{vosfirst+100p}} {{vosa{bit}*vddd}} {{vosswitch}} {{vosa{bit}*vddd}} {{vosswitch+100p}} {{vosb{bit}*vddd}})")
+    if buffered:
+        return [source, f"xvos{bit}_buffer trim_vos{bit} vos{bit}_bench vddd_host 0 sg13g2_buf_1"]
+    return [source, f"rvos{bit}_host vos{bit}_bench trim_vos{bit} 1k"]
+
+
+def sink_current(halves, peak_ma):
+    """The V-to-I's rectified triangle into the bridge's SINK: zero at each valley, peak_ma at each peak."""
+    points = [(0.0, 0.0)]
+    for k in range(halves):
+        points += [(seq.half_start(k), 0.0), (seq.half_peak(k), peak_ma * 1e-3)]
+    points.append((seq.half_start(halves), 0.0))
+    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
+
+
+READOUT_CONTROLS = ("en_a", "dir", "preset")
+
+
+def readout_steps(halves):
+    """Control waveforms of the readout rig.
+
+    The chain starts enabled from its operating point, because its own start-up is no part of what the
+    rig reads and cost a third of a run. The coil current goes negative first and the preset lets go
+    before the first pulse, so halves 0 and 1 already hold a falling and a rising decision.
+    """
+    direction = [(0, 0)]
+    for k in range(1, halves):
+        direction.append((seq.half_start(k), 0 if seq.direction(k) > 0 else 1))
+    return {"en_a": [(0, 1)], "dir": direction, "preset": [(0, 1), (seq.half_start(0), 0)]}
+
+
+# Step control. The ramps run at a 20 ns ceiling, and a pacing source puts a corner every 5 ns across
+# each window where the comparator decides, because coarse steps there moved the edges by nanoseconds
+# and left the regeneration to fail on too-small steps.
+MAX_STEP = 20e-9
+PACE_STEP = 5e-9
+PACE_BEFORE = 150e-9
+PACE_AFTER = 100e-9
+HC_UT = 300.0
+UT_PER_MA = 100.0
+
+
+def pulse_times(halves, hext=0.0, peak_ma=10.0, negative_first=False):
+    """Where the core switches in each half, for a triangle of peak_ma and a field hext in uT."""
+    times = []
+    for k in range(halves):
+        positive = (seq.direction(k) > 0) != negative_first
+        current_ma = (HC_UT - hext) / UT_PER_MA if positive else (HC_UT + hext) / UT_PER_MA
+        if 0 < current_ma < peak_ma:
+            times.append(seq.half_start(k) + seq.UP_CLOCKS * seq.CLOCK * current_ma / peak_ma)
+    return times
+
+
+def pacer(times, step=PACE_STEP, before=PACE_BEFORE, after=PACE_AFTER):
+    """A source with a corner every step from before to after each time, so the solver steps no coarser there."""
+    corners = [(0.0, 0.0)]
+    for center in times:
+        for index, time in enumerate(np.arange(center - before, center + after, step)):
+            if time > corners[-1][0]:
+                corners.append((time, 1e-3 * (index % 2)))
+    text = " ".join(f"{time:.12g} {value:g}" for time, value in corners)
+    return ["* step pacing across the comparator's decision windows",
+            f"vpace pace 0 pwl({text})",
+            "rpace pace 0 1meg"]
+
+
+def readout_deck(header, netlist, halves=5, peak_ma=10.0):
+    """The readout chain alone on the sensor, for a die's offset trim and its delay readings.
+
+    The bench drives the excitation coil through the real H-bridge with the trimmed triangle in place of
+    the V-to-I, so the coil ends move as they do in the macro and the interwinding capacitance carries
+    the same common mode into the pickup. VCM comes from the integrator's divider, 50 kohm Thevenin.
+    """
+    lines = [
+        "* redvane readout chain bench",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{KIT_CELLS}"',
+        f'.include "{ROOT}/spice/rv_readout.spice"',
+        f'.include "{ROOT}/benches/rv_sensor.spice"',
+        ".param hext=0",
+        ".options rshunt=1e12",
+        VOS_PARAMS,
+        "",
+        "* supplies and host references",
+        *SUPPLIES,
+        "ven_host en_host 0 {vddd}",
+        "bibias vdda ibias i = 10u * v(en_host) / vddd",
+        "rbias ibias 0 10meg",
+        "",
+        "* VCM as the integrator's rppd divider gives it",
+        "rvcm_p vrefp vcm 100k",
+        "rvcm_n vcm vrefn 100k",
+        "cvcm vcm 0 30f",
+        "",
+        "* excitation: the trimmed triangle through the real bridge",
+        f"isink sink 0 {sink_current(halves, peak_ma)}",
+        "* the V-to-I's output device and its wire",
+        "csink sink 0 2p",
+        "xsensor exc_p_sensor exc_n pick_p pick_n rv_sensor hext={hext}",
+        "vcoil exc_p exc_p_sensor 0",
+        "xw_exc_p exc_p 0 cparasitic c=60f",
+        "xw_exc_n exc_n 0 cparasitic c=60f",
+        "xw_pick_p pick_p 0 cparasitic c=20f",
+        "xw_pick_n pick_n 0 cparasitic c=20f",
+        "",
+        "* control pins from kit buffers, through the up level shifters",
+    ]
+    steps = readout_steps(halves)
+    for name in READOUT_CONTROLS:
+        lines += [f"v{name}_bench {name}_bench 0 {_pwl(steps[name])}",
+                  f"r{name}_pick {name}_bench {name}_drive 100",
+                  f"x{name}_buffer {name} {name}_drive vddd_host 0 sg13g2_buf_1",
+                  f"xup_{name} vdda vddd 0 {name} {name}_hv {name}_hv_b rv_lvlup"]
+    for bit in range(CODE_BITS):
+        lines += vos_drive(bit, buffered=False)
+        lines.append(f"xup_vos{bit} vdda vddd 0 trim_vos{bit} vos{bit}_hv vos{bit}_hv_b rv_lvlup")
+        lines.append(f"xw_vos{bit} vos{bit}_hv 0 cparasitic c=8f")
+    vos = " ".join(f"vos{b}_hv" for b in reversed(range(CODE_BITS)))
+    lines += [
+        "xw_en en_a_hv 0 cparasitic c=60f",
+        "xw_preset preset_hv 0 cparasitic c=10f",
+        "",
+        "* bias, bridge and chain",
+        "xbias vdda 0 en_a_hv ibias ib_int ib_vtoi ib_pre ib_cmp rv_bias",
+        "* the integrator's and V-to-I's mirror inputs, each a diode-connected PMOS as in those blocks",
+        "xload_int ib_int ib_int vdda vdda sg13_hv_pmos w=1u l=2u ng=1 m=10",
+        "xload_vtoi ib_vtoi ib_vtoi vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1",
+        "xbridge vdda 0 en_a_hv dir_hv sink exc_p exc_n rv_hbridge",
+        f"xread vdda vddd 0 pick_p pick_n vcm ib_pre ib_cmp en_a_hv preset_hv {vos} cmp rv_readout",
+        "xw_cmp cmp 0 cparasitic c=15f",
+        "* next stage of CMP: one flop of the logic",
+        "xcmp_load cmp_q cmp_qn clk_load cmp vddd vddd 0 sg13g2_dfrbp_1",
+        "vclk_load clk_load 0 0",
+        *pacer(pulse_times(halves, 0.0, peak_ma, negative_first=True)),
+        ".save v(cmp) v(pick_p) v(pick_n) i(vcoil) v(xread.pre_p) v(xread.pre_n) v(vcm)",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
 def set_codes(die, ipk, vos_first, vos_second=None, switch=None):
     """Apply the trim codes; TRIM_VOS may change once, at time switch."""
-    vos_second = vos_first if vos_second is None else vos_second
-    for bit, (a, b, c) in enumerate(zip(bits(ipk), bits(vos_first), bits(vos_second))):
-        die.command(f"alterparam ipk{bit}={a}")
-        die.command(f"alterparam vosa{bit}={b}")
-        die.command(f"alterparam vosb{bit}={c}")
-    die.command(f"alterparam vosswitch={switch if switch is not None else 1}")
+    for bit, value in enumerate(bits(ipk)):
+        die.command(f"alterparam ipk{bit}={value}")
+    set_vos(die, vos_first, vos_first, vos_second, 1e-9, switch)
+
+
+def set_vos(die, start, first, second=None, first_at=1e-9, switch=None):
+    """TRIM_VOS: start until first_at, then first, then second from switch on (times in s; 1 s is never)."""
+    second = first if second is None else second
+    for bit, (s, a, b) in enumerate(zip(bits(start), bits(first), bits(second))):
+        die.command(f"alterparam voss{bit}={s}")
+        die.command(f"alterparam vosa{bit}={a}")
+        die.command(f"alterparam vosb{bit}={b}")
+    die.command(f"alterparam vosfirst={first_at:.12g}")
+    die.command(f"alterparam vosswitch={switch if switch is not None else 1:.12g}")

@@ -30,6 +30,12 @@ def direction(k):
     return 1 if k % 2 == 0 else -1
 
 
+# A pickup pulse falls 0.5 to 1.0 us after its half starts for any field in range, and CMP follows it
+# within some 50 ns.
+PULSE_START = 0.3e-6
+PULSE_END = 1.2e-6
+
+
 def pulse_window(k):
-    """Where a pickup pulse of half k can fall: 0.5 to 1.0 us after its start in range, with margin."""
-    return half_start(k) + 0.25e-6, half_start(k) + 1.6e-6
+    """Where a pickup pulse of half k and its CMP edge can fall."""
+    return half_start(k) + PULSE_START, half_start(k) + PULSE_END

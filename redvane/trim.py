@@ -11,6 +11,7 @@ slope, and so the ns per code, the same for both.
 
 import dataclasses
 import math
+import time
 
 from . import measure
 from . import rig
@@ -23,6 +24,13 @@ OFFSET_CODES = (24, 40)
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 CODES = range(0, 64)
+# the first ramp's peak comes at half_peak(0); runs stop a little after it
+FIRST_RAMP_MARGIN = 0.2e-6
+SETTLED_HALF = 1
+PULSE_TAIL = seq.PULSE_END
+PREAMP_GAIN = 10.0
+# the readout rig reads its fingerprint this long before the first ramp, then takes the run's code
+READOUT_FINGERPRINT_LEAD = 0.4e-6
 
 
 class TrimError(RuntimeError):
@@ -94,17 +102,27 @@ def fingerprint(time, vint, vcm):
     return 1e3 * (measure.mean(time, vint, at - 50e-9, at) - measure.mean(time, vcm, at - 50e-9, at))
 
 
+WHOLE_PROBES = {"time": "time", "cmp": "v(cmp)", "pick_p": "v(pick_p)", "pick_n": "v(pick_n)",
+                "coil": "i(vcoil)", "vint": "v(xana.vint)", "vcm": "v(xana.vcm)", "idda": "i(vdda)", "iddd": "i(vddd)",
+                "exc_p": "v(exc_p)", "exc_n": "v(exc_n)"}
+READOUT_PROBES = {"time": "time", "cmp": "v(cmp)", "pick_p": "v(pick_p)", "pick_n": "v(pick_n)", "coil": "i(vcoil)",
+                  "pre_p": "v(xread.pre_p)", "pre_n": "v(xread.pre_n)", "vcm": "v(vcm)"}
+
+
 class Die:
     """The rig of one die, and the conditions it runs at.
 
     Each run loads the same deck text afresh, with the same seed, which draws the same mismatch; a
-    second run after reset alone stopped on a too-small step at the start. Codes set with set_codes
-    are kept across runs.
+    second run after reset alone stopped on a too-small step at the start. Parameters set with
+    command('alterparam ...') are kept across runs.
     """
 
-    def __init__(self, session, text):
+    def __init__(self, session, text, probes=WHOLE_PROBES, max_step=rig.MAX_STEP, log=None):
         self.session = session
+        self.log = log or (lambda line: print(line, flush=True))
         self.text = text
+        self.probes = probes
+        self.max_step = max_step
         self.codes = {}
         self.loaded = False
 
@@ -115,60 +133,107 @@ class Die:
         else:
             self.session.command(text)
 
-    def run(self, stop, vdd, vddd, temp, hext=0.0, uselogic=0, enfall=1.0):
+    def run(self, stop, vdd, vddd, temp, **params):
+        """A transient to stop at the given supplies and temperature. params are deck parameters."""
         s = self.session
         if self.loaded:
             s.command("remcirc")
         s.load(self.text)
         self.loaded = True
-        for name, value in self.codes.items():
+        for name, value in {**self.codes, "vdd": vdd, "vddd": vddd, **params}.items():
             s.command(f"alterparam {name}={value}")
-        s.command(f"alterparam vdd={vdd}")
-        s.command(f"alterparam vddd={vddd}")
-        s.command(f"alterparam hext={hext}")
-        s.command(f"alterparam uselogic={uselogic}")
-        s.command(f"alterparam enfall={enfall}")
         s.command("reset")
         # reset reloads the deck's temperature, so it is set after it
         s.command(f"option temp={temp}")
-        s.run(f"tran 1n {stop:.9g} 0 5n")
-        names = {"time": "time", "cmp": "v(cmp)", "pick_p": "v(pick_p)", "pick_n": "v(pick_n)",
-                 "coil": "i(vcoil)", "vint": "v(xana.vint)", "vcm": "v(xana.vcm)", "idda": "i(vdda)", "iddd": "i(vddd)",
-                 "exc_p": "v(exc_p)", "exc_n": "v(exc_n)"}
-        wave = {key: s.vector(name) for key, name in names.items()}
+        started = time.process_time()
+        s.run(f"tran 1n {stop:.9g} 0 {self.max_step:.3g}")
+        wave = {key: s.vector(name) for key, name in self.probes.items()}
+        self.log(f"run to {1e6 * stop:.2f} us: {len(wave['time'])} time points, {time.process_time() - started:.1f} s of CPU")
         wave["pick"] = wave["pick_p"] - wave["pick_n"]
         wave["coil_ma"] = 1e3 * wave["coil"]
         return wave
 
 
-def trim(die, vddd=1.2, log=print):
-    """Both codes of a die. log receives one line per run."""
-    readings = []
+def first_ramp_peak(wave):
+    return measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_peak(0) + FIRST_RAMP_MARGIN)
 
-    # run 1: peak current at the middle code
+
+def ipk_guess(die, vddd, log):
+    """Run 1: the first ramp's peak at the middle code, and the code that it points to."""
     rig.set_codes(die, MIDDLE, MIDDLE)
-    wave = die.run(seq.half_peak(0) + 0.5e-6, TRIM_VDD, vddd, TRIM_TEMP)
-    peak = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_peak(0) + 0.5e-6)
-    readings.append(Reading(MIDDLE, peak))
-    print_fingerprint = fingerprint(wave["time"], wave["vint"], wave["vcm"])
-    first_guess = clamp(round(ipk_from_one(MIDDLE, peak)))
-    log(f"trim run 1: TRIM_IPK {MIDDLE}, peak {peak:.3f} mA, so TRIM_IPK {first_guess} next")
+    wave = die.run(seq.half_peak(0) + FIRST_RAMP_MARGIN, TRIM_VDD, vddd, TRIM_TEMP)
+    peak = first_ramp_peak(wave)
+    guess = clamp(round(ipk_from_one(MIDDLE, peak)))
+    log(f"trim run 1: TRIM_IPK {MIDDLE}, peak {peak:.3f} mA, so TRIM_IPK {guess} next")
+    return Reading(MIDDLE, peak), guess, fingerprint(wave["time"], wave["vint"], wave["vcm"])
+
+
+def trim_ipk(die, vddd=1.2, log=print):
+    """The peak-current code of a die, from the excitation path alone. TRIM_VOS stays at the middle.
+
+    Run 2 stops once the settled half it reads has peaked, at half 1.
+    """
+    first, guess, print_fingerprint = ipk_guess(die, vddd, log)
+    rig.set_codes(die, guess, MIDDLE)
+    wave = die.run(seq.half_peak(SETTLED_HALF) + FIRST_RAMP_MARGIN, TRIM_VDD, vddd, TRIM_TEMP)
+    peak2 = first_ramp_peak(wave)
+    settled = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(SETTLED_HALF),
+                                     seq.half_peak(SETTLED_HALF) + FIRST_RAMP_MARGIN)
+    ipk_code = clamp(round(ipk_settled((first.ipk_code, first.peak_ma), (guess, peak2), settled)))
+    log(f"trim run 2: TRIM_IPK {guess}, peak {peak2:.3f} mA, settled {settled:.3f} mA; TRIM_IPK {ipk_code}")
+    return Result(ipk_code, MIDDLE, [first, Reading(guess, peak2)], print_fingerprint)
+
+
+def trim(die, vddd=1.2, log=print):
+    """Both codes of a die on the whole rig. log receives one line per run."""
+    first, guess, print_fingerprint = ipk_guess(die, vddd, log)
 
     # run 2: that code, and the mismatch at two offset codes on successive periods
     low, high = OFFSET_CODES
-    rig.set_codes(die, first_guess, low, high, seq.half_peak(2))
-    wave = die.run(seq.half_start(4) + 1.7e-6, TRIM_VDD, vddd, TRIM_TEMP)
-    peak2 = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_peak(0) + 0.5e-6)
+    rig.set_codes(die, guess, low, high, seq.half_peak(2))
+    wave = die.run(seq.half_start(4) + PULSE_TAIL, TRIM_VDD, vddd, TRIM_TEMP)
+    peak2 = first_ramp_peak(wave)
     settled = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(2), seq.half_start(3))
-    try:
-        mismatch_low = signed_mismatch(wave["time"], wave["pick"], wave["cmp"], vddd, 1, 2)
-        mismatch_high = signed_mismatch(wave["time"], wave["pick"], wave["cmp"], vddd, 3, 4)
-    except measure.MeasurementError as error:
-        raise TrimError(f"trim run 2 found no mismatch to read: {error}") from None
-    readings.append(Reading(first_guess, peak2, (low, high), (1e9 * mismatch_low, 1e9 * mismatch_high)))
-    ipk_code = clamp(round(ipk_settled((MIDDLE, peak), (first_guess, peak2), settled)))
+    mismatch_low, mismatch_high = offset_readings(wave, vddd)
+    readings = [first, Reading(guess, peak2, (low, high), (1e9 * mismatch_low, 1e9 * mismatch_high))]
+    ipk_code = clamp(round(ipk_settled((first.ipk_code, first.peak_ma), (guess, peak2), settled)))
     vos_code = clamp(round(vos_from_two((low, mismatch_low), (high, mismatch_high))))
-    log(f"trim run 2: TRIM_IPK {first_guess}, peak {peak2:.3f} mA, settled {settled:.3f} mA; mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, "
+    log(f"trim run 2: TRIM_IPK {guess}, peak {peak2:.3f} mA, settled {settled:.3f} mA; mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, "
         f"{1e9 * mismatch_high:.2f} ns at {high}")
     log(f"trim: TRIM_IPK {ipk_code}, TRIM_VOS {vos_code}")
     return Result(ipk_code, vos_code, readings, print_fingerprint)
+
+
+def offset_readings(wave, vddd, halves=(1, 2, 3, 4)):
+    """Signed mismatch at the first offset code and at the second, each from a negative half and the
+    positive half after it."""
+    try:
+        return (signed_mismatch(wave["time"], wave["pick"], wave["cmp"], vddd, halves[0], halves[1]),
+                signed_mismatch(wave["time"], wave["pick"], wave["cmp"], vddd, halves[2], halves[3]))
+    except measure.MeasurementError as error:
+        raise TrimError(f"the offset trim run found no mismatch to read: {error}") from None
+
+
+def trim_vos(die, vddd=1.2, log=print):
+    """The offset code of a die on the readout rig, from one run at two codes.
+
+    On this rig the coil current goes negative first. The code is held at the middle through the start,
+    where the preamp's offset is read as the die's fingerprint, then takes the first code for halves
+    0 and 1 and the second for halves 2 and 3.
+    """
+    low, high = OFFSET_CODES
+    rig.set_vos(die, MIDDLE, low, high, seq.half_start(0) - READOUT_FINGERPRINT_LEAD / 2, seq.half_peak(1))
+    wave = die.run(seq.half_start(3) + PULSE_TAIL, TRIM_VDD, vddd, TRIM_TEMP)
+    mismatch_low, mismatch_high = offset_readings(wave, vddd, (0, 1, 2, 3))
+    vos_code = clamp(round(vos_from_two((low, mismatch_low), (high, mismatch_high))))
+    log(f"trim: mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, {1e9 * mismatch_high:.2f} ns at {high}; TRIM_VOS {vos_code}")
+    reading = Reading(MIDDLE, 0.0, (low, high), (1e9 * mismatch_low, 1e9 * mismatch_high))
+    return Result(MIDDLE, vos_code, [reading], preamp_fingerprint(wave))
+
+
+def preamp_fingerprint(wave):
+    """The preamp's offset at the middle code before the first ramp, referred to its input by the nominal
+    gain, in mV."""
+    at = seq.half_start(0) - READOUT_FINGERPRINT_LEAD
+    output = measure.mean(wave["time"], wave["pre_p"], at - 50e-9, at) - measure.mean(wave["time"], wave["pre_n"], at - 50e-9, at)
+    return 1e3 * output / PREAMP_GAIN

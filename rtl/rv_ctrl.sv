@@ -1,10 +1,12 @@
 `timescale 1ns/1ps
 
-// Sequencer and residence-time counter of the fluxgate readout. The clock
-// divider makes the 500-clock excitation period (REFSEL, CLAMP, DIR) after a
-// 100-clock start phase, and the counter integrates CMP, sampled on both clock
-// edges, over windows of exactly 2000 clocks that begin at the first positive
-// peak. Each window loads a signed CODE and OVR and strobes VALID for a clock.
+// Sequencer and residence-time counter of the fluxgate readout. After a
+// 100-clock start phase the divider makes the 500-clock REFSEL period (one
+// ramp up and down of the integrator, CLAMP at each valley) and DIR reverses
+// the coil at each valley, so the excitation period is 1000 clocks. The
+// counter integrates CMP, sampled on both clock edges, over windows of exactly
+// 2000 clocks that begin at the first positive peak. Each window loads a
+// signed CODE and OVR and strobes VALID for a clock.
 module rv_ctrl (
     input  logic        CLK,
     input  logic        RST_N,
@@ -21,7 +23,7 @@ module rv_ctrl (
 );
 
     localparam logic [6:0]  START_LAST  = 7'd99;     // 100-clock start phase
-    localparam logic [8:0]  PERIOD_LAST = 9'd499;    // 500-clock excitation period
+    localparam logic [8:0]  PERIOD_LAST = 9'd499;    // 500-clock REFSEL period, half the excitation period
     localparam logic [8:0]  RAMP_UP     = 9'd250;
     localparam logic [10:0] WINDOW_LAST = 11'd1999;  // 2000-clock window
 
@@ -37,12 +39,17 @@ module rv_ctrl (
     );
 
     // Reset synchroniser
+    // RST_N clears it as EN low does, so a host that holds EN high through
+    // power-up and reset still starts every flop from a known state.
     logic [1:0] sync;
     logic       run_n;
+    logic       clear_n;
 
-    always_ff @(posedge gclk or negedge EN) begin
-        if (!EN) sync <= 2'b00;
-        else     sync <= {sync[0], 1'b1};
+    assign clear_n = EN & RST_N;
+
+    always_ff @(posedge gclk or negedge clear_n) begin
+        if (!clear_n) sync <= 2'b00;
+        else          sync <= {sync[0], 1'b1};
     end
 
     assign run_n = sync[1];

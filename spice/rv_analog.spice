@@ -27,14 +27,16 @@ xup_vos0    VDDA VDDD VSS TRIM_VOS0 vos0_hv    vos0_hv_b    rv_lvlup
 xbias VDDA VSS en_hv IBIAS ib_int ib_vtoi ib_pre ib_cmp rv_bias
 
 * excitation path
+* The 10 mA of the V-to-I and the bridge runs on supply straps of its own.
 xint    VDDA VSS en_hv ib_int VREFP VREFN refsel_hv clamp_hv vcm vint rv_integrator
-xvtoi   VDDA VSS en_hv ib_vtoi vint vcm ipk5_hv ipk4_hv ipk3_hv ipk2_hv ipk1_hv ipk0_hv sink rv_vtoi
-xbridge VDDA VSS en_hv dir_hv sink EXC_P EXC_N rv_hbridge
+xvtoi   VDDA vss_exc en_hv ib_vtoi vint vcm ipk5_hv ipk4_hv ipk3_hv ipk2_hv ipk1_hv ipk0_hv sink rv_vtoi
+xbridge vdda_exc vss_exc en_hv dir_hv sink EXC_P EXC_N rv_hbridge
 
 * readout chain
-xpre  VDDA VSS en_hv ib_pre PICK_P PICK_N vcm vos5_hv vos4_hv vos3_hv vos2_hv vos1_hv vos0_hv pre_p pre_n rv_preamp
-xcmp  VDDA VSS en_hv ib_cmp pre_p pre_n preset_hv cmp_hv rv_comparator
-xdown VDDA VDDD VSS cmp_hv CMP rv_lvldown
+xread VDDA VDDD vss_read PICK_P PICK_N vcm ib_pre ib_cmp en_hv preset_hv
++ vos5_hv vos4_hv vos3_hv vos2_hv vos1_hv vos0_hv CMP rv_readout
 
 .include rv_wires.spice
 .ends rv_analog
+
+.include rv_readout.spice

@@ -23,11 +23,18 @@ xw_exc_p    EXC_P      VSS cparasitic c=60f $ 200 um, 5 um wide, to the pad
 xw_exc_n    EXC_N      VSS cparasitic c=60f $ 200 um, 5 um wide, to the pad
 xw_pick_p   PICK_P     VSS cparasitic c=20f $ 200 um, to the pad
 xw_pick_n   PICK_N     VSS cparasitic c=20f $ 200 um, to the pad
-xw_pre_p    pre_p      VSS cparasitic c=6f $ 60 um
-xw_pre_n    pre_n      VSS cparasitic c=6f $ 60 um
-xw_cmp_hv   cmp_hv     VSS cparasitic c=4f $ 40 um
 xw_cmp      CMP        VSS cparasitic c=15f $ 150 um, to the logic
 xw_ib_int   ib_int     VSS cparasitic c=15f $ 150 um
 xw_ib_vtoi  ib_vtoi    VSS cparasitic c=15f $ 150 um
 xw_ib_pre   ib_pre     VSS cparasitic c=15f $ 150 um
 xw_ib_cmp   ib_cmp     VSS cparasitic c=15f $ 150 um
+xw_vrefp    VREFP      VSS cparasitic c=20f $ 200 um, from the pad to the integrator
+xw_vrefn    VREFN      VSS cparasitic c=20f $ 200 um
+xw_ibias    IBIAS      VSS cparasitic c=20f $ 200 um, to the bias block
+
+* supply straps, Metal3 to Metal5 at about 0.1 ohm a square and TopMetal1 at about 0.02
+* the excitation current's own straps, 150 um of 20 um TopMetal1 each
+rs_vss_exc  VSS        vss_exc  0.16
+rs_vdda_exc VDDA       vdda_exc 0.16
+* the readout chain's ground, 300 um of 5 um Metal3, which carries under 1 mA
+rs_vss_read VSS        vss_read 6

@@ -139,7 +139,17 @@ def test_power_down_and_reset(bench):
     assert figures["reset_ovr"] == 0
 
 
-@pytest.mark.parametrize("case", ["sequence", "stuck_high", "power_down"])
+def test_enable_held_through_reset(bench):
+    # EN high from time zero: RST_N alone must bring every flop to a known state
+    figures = bench("enable_through_reset", high_ns=5250.0)
+    assert figures["reset_unknown_edges"] == 0
+    assert figures["unknown_edges"] == 0
+    assert figures["en_a_clocks"] == 2
+    assert figures["first_valid_clocks"] == 2353
+    assert figures["first"] == 100
+
+
+@pytest.mark.parametrize("case", ["sequence", "stuck_high", "power_down", "enable_through_reset"])
 def test_no_unknown_output(bench, case):
     figures = bench(case)
     assert figures["reset_unknown_edges"] == 0
@@ -156,6 +166,9 @@ def test_synthesised_netlist(gate_bench):
     assert figures["en_a_after_drop"] == 0
     assert figures["code_idle"] == 100
     assert figures["new"] == -160
+    figures = gate_bench("enable_through_reset", high_ns=5250.0)
+    assert figures["unknown_edges"] == 0
+    assert figures["first_valid_clocks"] == 2353
 
 
 SMALL_NETLIST = r"""

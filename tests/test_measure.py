@@ -121,3 +121,64 @@ def test_empty_window_fails():
     time, wave = triangle()
     with pytest.raises(measure.MeasurementError):
         measure.mean(time, wave, 20e-6, 30e-6)
+
+
+def test_pulse_peak_between_samples():
+    # a 100 ns pulse sampled every 10 ns, its peak 3.3 ns after a sample
+    time = np.arange(0, 2e-6, 10e-9)
+    true_peak = 0.6e-6 + 3.3e-9
+    when, height = measure.pulse_peak(time, sech_pulse(time, true_peak, 0.02), 0, 2e-6, +1)
+    assert when == pytest.approx(true_peak, abs=1e-9)
+    assert height == pytest.approx(0.02, rel=5e-3)
+    # the same below zero, with the peak before a sample
+    when, _ = measure.pulse_peak(time, sech_pulse(time, 1.2e-6 - 4.1e-9, -0.02), 0, 2e-6, -1)
+    assert when == pytest.approx(1.2e-6 - 4.1e-9, abs=1e-9)
+
+
+def test_edge_delay_takes_the_edge_nearest_the_peak():
+    time = np.arange(0, 2e-6, 1e-9)
+    peak = 1.0e-6
+    pick = sech_pulse(time, peak, 0.02)
+    # rising edges 300 ns before, 12 ns after and 400 ns after the peak, in one window
+    cmp = np.zeros_like(time)
+    for rise, fall in ((peak - 300e-9, peak - 250e-9), (peak + 12e-9, peak + 200e-9), (peak + 400e-9, 2e-6)):
+        cmp[(time >= rise) & (time < fall)] = 1.2
+    delay = measure.edge_delay(time, pick, time, cmp, 0.6, 0.5e-6, 1.9e-6, +1)
+    assert delay == pytest.approx(12e-9, abs=1e-9)
+    # falling edges of a negative pulse, the nearest 7 ns before the peak
+    pick = -pick
+    cmp = np.full_like(time, 1.2)
+    for fall, rise in ((peak - 500e-9, peak - 450e-9), (peak - 7e-9, peak + 300e-9), (peak + 350e-9, 2e-6)):
+        cmp[(time >= fall) & (time < rise)] = 0.0
+    assert measure.edge_delay(time, pick, time, cmp, 0.6, 0.4e-6, 1.9e-6, -1) == pytest.approx(-7e-9, abs=1e-9)
+
+
+def test_edge_delay_needs_an_edge_of_the_right_sense():
+    time = np.arange(0, 2e-6, 1e-9)
+    pick = sech_pulse(time, 1e-6, 0.02)
+    falling_only = np.where(time < 1.01e-6, 1.2, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_delay(time, pick, time, falling_only, 0.6, 0.5e-6, 1.9e-6, +1)
+
+
+def test_ramp_intercept_known_answer():
+    # a ramp of 4 mA/us that starts 20 ns after the valley
+    time = np.arange(0, 2.5e-6, 5e-9)
+    current = np.clip(4e6 * (time - 20e-9), 0, None)
+    assert measure.ramp_intercept(time, current, 0, 2.5e-6) == pytest.approx(20e-9, abs=1e-10)
+    # a negative half gives the same intercept
+    assert measure.ramp_intercept(time, -current, 0, 2.5e-6) == pytest.approx(20e-9, abs=1e-10)
+
+
+def test_ramp_intercept_failures():
+    time = np.arange(0, 2.5e-6, 5e-9)
+    with pytest.raises(measure.MeasurementError, match="no current"):
+        measure.ramp_intercept(time, np.zeros_like(time), 0, 2.5e-6)
+    with pytest.raises(measure.MeasurementError, match="starts above"):
+        measure.ramp_intercept(time, 5.0 + 2e6 * time, 0, 2.5e-6)
+    # two samples from 20% to 60% of the peak
+    coarse = np.array([0, 1e-6, 2e-6, 2.5e-6])
+    with pytest.raises(measure.MeasurementError, match="too few"):
+        measure.ramp_intercept(coarse, np.array([0.0, 1.0, 5.5, 10.0]), 0, 2.5e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.ramp_intercept(time, np.full(len(time) - 1, 1.0), 0, 2.5e-6)

@@ -72,3 +72,46 @@ def test_a_core_that_does_not_switch_fails():
 def test_noise_estimate():
     # 50 uV over 0.25 mV/ns is 0.2 ns per edge, 0.08 codes over four edges
     assert model.noise_lsb(50e-6, 0.25e-3 / 1e-9) == pytest.approx(0.08, rel=1e-6)
+
+
+def test_unequal_delays_move_each_edge_by_its_own():
+    excitation = model.Excitation.triangle(10.0)
+    # the core switches up at 3 mA on the rising quarter (0.75 us) and down at -3 mA (5.75 us)
+    rise, fall = model.cmp_edges(excitation, 0.0, delay_rise=10e-9, delay_fall=30e-9)
+    assert rise == pytest.approx(0.76e-6, abs=1e-10)
+    assert fall == pytest.approx(5.78e-6, abs=1e-10)
+    # a falling edge 40 ns later than the rising one lengthens T+ by 40 ns and shortens T- by as much
+    assert model.interval_difference(excitation, 0.0, delay_rise=0.0, delay_fall=40e-9) == pytest.approx(80e-9, abs=1e-11)
+    assert model.code(excitation, 50.0, 3.0e-9, 43.0e-9) - model.code(excitation, 50.0, 3.0e-9, 3.0e-9) == pytest.approx(16, abs=2)
+    assert model.code(excitation, 50.0, 43.0e-9, 3.0e-9) - model.code(excitation, 50.0, 3.0e-9, 3.0e-9) == pytest.approx(-16, abs=2)
+
+
+def test_span_is_blind_to_a_common_offset():
+    # Unequal delays move both codes alike, so the span keeps its value; the order of the delays is
+    # held by the tests of cmp_edges and code above.
+    excitation = model.Excitation.triangle(10.0)
+    assert model.span(excitation, 3.0e-9, 43.0e-9) == pytest.approx(200, abs=2)
+    assert model.span(excitation, 43.0e-9, 3.0e-9) == pytest.approx(200, abs=2)
+
+
+def test_nonlinearity_known_answer(monkeypatch):
+    # D = x + 0.01 x^3 with x = H / 100 uT. On 41 even points the fitted slope is 1 + 0.01 * 0.62950
+    # and the largest error, at the ends, is 0.01 * 0.37050, so 0.3682% of the fitted value at 100 uT.
+    def cubic(excitation, field, *args, **kwargs):
+        x = field / 100.0
+        return x + 0.01 * x ** 3
+    monkeypatch.setattr(model, "interval_difference", cubic)
+    assert model.nonlinearity(None) == pytest.approx(0.3682, abs=0.002)
+
+
+def test_turned_excitation_keeps_the_time_order():
+    # a period whose positive half rises in 1 us and falls in 4 us, starting its positive half at 7 us
+    period = 10e-6
+    time = np.linspace(2e-6, 12e-6, 4001)
+    phase = np.mod(time - 7e-6, period)
+    shape = np.where(phase < 1e-6, phase / 1e-6, np.where(phase < 5e-6, (5e-6 - phase) / 4e-6, -np.sin(np.pi * (phase - 5e-6) / 5e-6)))
+    turned = model.Excitation.from_waveform(time, 10 * shape, 2e-6, 7e-6)
+    assert turned.time[0] >= 0 and np.all(np.diff(turned.time) >= 0)
+    assert np.interp(0.5e-6, turned.time, turned.current_ma) == pytest.approx(5.0, abs=0.05)
+    assert np.interp(1.0e-6, turned.time, turned.current_ma) == pytest.approx(10.0, abs=0.05)
+    assert np.interp(3.0e-6, turned.time, turned.current_ma) == pytest.approx(5.0, abs=0.05)

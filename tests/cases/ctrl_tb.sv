@@ -129,23 +129,39 @@ module ctrl_tb;
         else if (name == "stuck_high") scenario = 2;
         else if (name == "stuck_low") scenario = 3;
         else if (name == "power_down") scenario = 4;
+        else if (name == "enable_through_reset") scenario = 5;
         else $fatal(1, "unknown case %s", name);
         if (scenario == 2) cmp_mode = 1;
         if (scenario == 3) cmp_mode = 2;
 
-        // Both resets are asserted as edges, before the first clock edge
+        // Both resets are asserted as edges, before the first clock edge.
+        // With enable_through_reset EN stays high from time zero, and the
+        // sequence starts from RST_N's release.
         #1;
         RST_N = 1'b0;
-        EN = 1'b0;
+        if (scenario != 5) EN = 1'b0;
         #1;
         unknown_edges = 0;
         clocks(5);
-        RST_N = 1'b1;
-        clocks(5);
+        if (scenario == 5) begin
+            @(negedge CLK);
+            #1.7;
+            RST_N = 1'b1;
+            enable_edge = edges;
+        end else begin
+            RST_N = 1'b1;
+            clocks(5);
+        end
         $display("reset_unknown_edges = %0d", unknown_edges);
-        enable();
+        if (scenario != 5) enable();
 
         case (scenario)
+            5: begin
+                wait_valid(1);
+                $display("en_a_clocks = %0d", en_a_rise);
+                $display("first_valid_clocks = %0d", valid_rise[0]);
+                show_code("first");
+            end
             0: begin
                 wait_valid(3);
                 $display("en_a_clocks = %0d", en_a_rise);
