@@ -31,6 +31,25 @@ V-to-I stuck at its low rail after enable
    the amplifier had 2.3 mV of drive. A gate-floor detector (a 1/40 replica of the output device with
    a 1 uA load) now pulls the first stage down near the rail.
 
+Integrator offset of 2.9 mV
+   With the clamp closed the integrator's offset had a sigma of 2.0 mV over 8 samples, 1.8 mV of it
+   from the 2u/2u NMOS mirror and 1.0 mV from the 40u/1u input pair. The pair went to 300u/2u at
+   30 uA a side and the mirror to 24u/8u at the output device's current density, which gives a
+   sigma of 0.43 mV over 32 samples (``benches/offset_int.sp``, schematic). A 2.2 pF Miller
+   capacitor holds the unity-gain frequency at 19 to 32 MHz, and a zero resistor of about 2.5/gm
+   recovers the margin lost to the slower mirror (61 to 67 degrees). The larger gate adds about
+   1.6 pF to VCM, which now settles to 0.5 mV some 500 ns after EN, inside the 1 us start phase.
+
+Freewheel decay slower than the plan's 100 ns
+   When EN falls at a peak the coil current freewheels through both PMOS switches, so it decays
+   with the coil's L/R. The coil alone gives 2 uH / 20 ohm = 100 ns, so no shorted freewheel can
+   bring 12.6 mA below 0.1 mA in under 4.8 time constants; with the switches' 5 ohm each it takes
+   about 320 ns (``idle``, fast_hot). A faster decay needs a clamp voltage across the coil, which
+   would lift a coil node a diode above VDDA, the case that the bridge's power-down state was drawn
+   to avoid. The decay does no harm: the power-down current is read 4 us after EN falls, and a new
+   enable starts with 1 us of clamp. The coil node's 41 mV above VDDA forward-biases no junction to
+   speak of. The plan's figure was wrong, and the row was closed.
+
 Passive VCM moved with the V-to-I's input current
    VCM moved by 5 to 15 mV as the current of the V-to-I input network changed along the ramp. The
    V-to-I now buffers VCM for its own network.
@@ -72,6 +91,28 @@ Offset trim step too small
 Latch regeneration on slow ramps
    The hysteresis bench stopped with "timestep too small" at slow_cold with a 2 ns maximum step. A
    0.5 ns maximum step cures it.
+
+Too-small steps while the comparator regenerates
+   Block runs of the preamp, comparator and level shifter stopped in 3 of 32 mismatch samples (0 C,
+   3.0 and 3.6 V, 5 ns maximum step), and transient ramps tripped the schematic comparator at 61 mV
+   against its static 89 mV. The latch nodes NA and NB carry no linear capacitance in the schematic,
+   and the node that ngspice names in its message is only the first unconverged one in its list. A
+   2 fF capacitor on each cured all 32, and so does the drawn layout, which adds about 80 fF of
+   wiring to each. Every bench now simulates the extracted comparator, and the hysteresis bench
+   takes its trip points from DC sweeps.
+
+Hysteresis follows the finger width
+   The trip point moved from 46 to 70 mV (old transient ramp) when the 4 and 8 um fingers of the
+   diode and cross-coupled devices became 2 um fingers, because the narrow-width effect shifts their
+   ratio. The schematic now has the drawn 2 um fingers, with a static trip point of 89 mV at typical.
+
+VCM moved with the pickup's common mode
+   The pickup's bias hung on the integrator's 50 kohm VCM divider, and the coil ends' common mode
+   reached it through 4 pF of interwinding capacitance, so VCM stepped by 35 mV at each peak. The
+   preamp now biases the pickup from its own unity-gain buffer, through 2 kohm into a MIM capacitor.
+   Gate kickback of that buffer still gave 2.2 mV spikes at every ramp peak, where the coil rings,
+   so the buffer's input has its own 10 kohm and 1 pF filter. VCM now moves by 0.21 to 0.30 mV over
+   a period on the schematic and 0.25 to 0.35 mV extracted.
 
 Logic
 -----
@@ -127,6 +168,29 @@ Too-small steps at start-up with reltol 1e-3
    which passed every code tried, at twice the CPU time. The start-up transient itself is still
    open in the V-to-I.
 
+Readout bench re-trimmed the whole die
+   Each of the 35 readout runs simulated the whole macro for 40 us, two thirds of it to trim the peak
+   current again. The readout bench is now the readout chain alone on the sensor, whose coil the
+   bench drives through the real bridge with a 10 mA triangle in place of the V-to-I. The chain
+   starts enabled from its operating point, because its start-up cost a third of a run and no
+   figure reads it. The coil current goes negative first and the preset lets go before the first
+   pulse, so one run at two offset codes holds four decisions in 17.4 us. A typical run went from
+   about 11 to under 2 minutes of CPU.
+
+Delays moved with the step size
+   The pickup pulse's peak, taken from a parabola through three samples, moved by up to 0.7 ns with
+   the simulator's step pattern, because its top is flat. A least-squares parabola through the
+   samples above 90% of the peak holds it within 0.1 ns from 0.5 to 5 ns steps, and the CMP edges
+   were stable to 0.1 ns already.
+
+Coarse steps across decisions
+   A 20 ns step ceiling halved the time points, but the edges then moved by nanoseconds, and with
+   reltol = 1e-3 as well one decision came 12 ns late. The rigs now keep the 20 ns ceiling on the ramps and put a
+   pacing source with a corner every 5 ns across each window where the comparator decides (150 ns
+   before to 100 ns after the expected pulse), which gives the delays of a run at 0.5 ns within 0.04 ns with
+   an eighth of its points (readout rig, typical). reltol = 1e-3 on top of the pacing stopped on a too-small step at a
+   decision and moved a delay by 1.1 ns, so the rigs keep 1e-4.
+
 Too-small steps in the sign-off run
    In the sign-off run, 5 of the 32 runs of ``delay_mismatch_mc`` stopped on a too-small step while
    the comparator regenerated on a pickup pulse (sample 6 in its second trim run, sample 8 at 0 C
@@ -153,6 +217,18 @@ First ramp reads low
    The first ramp after enable peaks about 4% below the settled ramps at typical, because the
    references and VCM are still settling. A trim on the first ramp alone would set the wrong code.
    The trim now takes the die's step from the two first ramps and pulls a settled peak to 10 mA.
+
+Clock from a file source
+   A conversion with the logic in d_cosim takes some 670 time points a microsecond, because d_osc
+   puts an analog breakpoint at every clock edge and ngspice cuts the step tenfold after each. A
+   d_source clock read from a file, which schedules its edges as events only, stopped on a
+   too-small step at the first enable edge (fast_hot), also with a 5 ns step ceiling. The rig keeps
+   d_osc, and the corners other than typical convert at +50 uT alone, since the span rows stand at
+   typical.
+
+Latch nodes of the up level shifter
+   The cross-coupled nodes of ``rv_lvlup`` had no linear capacitance in the schematic, the case that
+   stopped the comparator's runs. Each now carries 2 fF of estimated wiring.
 
 Logic as transistors is too slow for a whole active sequence
    The synthesised logic has 327 kit cells, and 600 ns of it active cost 15 to 25 minutes of CPU.

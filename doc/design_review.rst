@@ -84,6 +84,33 @@ Findings of the first review
      - The ladder is geometric, 1.6% per code.
      - ``tests/test_trim.py`` (geometric step law) and ``excite``.
 
+   * - 11
+     - serious
+     - Binary-bypass gain strings leave each bypass switch's on-resistance in the string, and at the
+       big carries several switch sides at once, so with 10 um switches the 31 to 32 step is 3.1%.
+     - Each segment's length absorbs its switch's on-resistance, and the switches stay near 10 um.
+     - ``tests/test_vtoi_law.py`` runs ``benches/vtoi_law.sp`` at tt, ss and ff and checks every step
+       of the law; ``excite``.
+   * - 12
+     - serious
+     - Wide bypass switches load the taps and pull the ladder's corner into the V-to-I loop's
+       crossover.
+     - Switches near 10 um and refitted feedforward capacitors.
+     - ``loop_vtoi`` (``pm_vtoi``) at gain codes 0, 32 and 63, with the real integrator.
+   * - 13
+     - serious
+     - A copy of the V-to-I's VCM buffer driving the pickup's bias network sees 4.6 pF half a kohm
+       away and has 43 to 45 degrees of margin.
+     - The preamp's pickup-bias buffer drives 2 kohm into a MIM capacitor before the bias resistors.
+     - ``loop_buffers`` (``pm_buffers``).
+   * - 14
+     - serious
+     - With the trim networks cut, a whole CI run still needs 151 to 209 CPU-minutes, two thirds of
+       it in the readout runs re-trimming the whole die.
+     - The readout bench is the readout chain alone on the sensor, its coil driven through the bridge
+       by the bench, with the offset trim in one run at two codes.
+     - The CPU time that ``.ci/run`` prints, and the cost table in the README.
+
 Cases of the second review
 --------------------------
 
@@ -118,3 +145,119 @@ A second reading of the plan brought three more cases. Each was checked against 
        by the raw EN, so a pulse that has started always completes.
      - Not simulated at transistor level yet. The hold of CODE's flops against EN's asynchronous
        clear at that edge is open and stands in ``signoff/pending``.
+
+Findings of the first-circuit review
+------------------------------------
+
+The first whole circuit was reviewed against its own runs. Each finding below was found in a run
+or by planting the slip in a copy, and is closed by the change named or listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - major
+     - 5 of the 32 mismatch runs and the typical die at 0 C stopped on too-small steps while the
+       comparator regenerated.
+     - The comparator's latch nodes had no linear capacitance in the schematic. Benches simulate the
+       drawn and extracted comparator, whose wiring gives them about 80 fF, the up level shifter's
+       latch nodes carry 2 fF of estimated wiring, and a pacing source holds 5 ns steps across every
+       decision window.
+     - ``benches/hysteresis.sp`` (trip points at three corners), ``readout``
+       (``delay_mismatch_mc``, 32 runs), ``excite`` (``ipk_trimmed_temperature`` at 0 C).
+   * - R2
+     - major
+     - Each run spent 55 s of CPU in the first 0.45 us, and the V-to-I sent a coil current spike
+       at start.
+     - The V-to-I's start was reworked (see the design notes).
+     - ``first_ramp`` and ``excite`` time points; the open row ``vtoi_startup`` if it stays.
+   * - R3
+     - major
+     - The 64-tap gain trim held 374 of the V-to-I's 443 devices and 40% of every Newton iteration.
+     - Complementary binary-bypass rppd strings.
+     - ``tests/test_vtoi_law.py``, ``loop_vtoi``, ``ipk_untrimmed``.
+   * - R4
+     - major
+     - The planted fault reran the trimmed ``excite`` at every corner, past its time limit.
+     - The fault aims at the project row ``ipk_untrimmed``, a 4 us run of the untrimmed first ramp,
+       held inside what the gain trim can take back.
+     - ``first_ramp`` (``ipk_untrimmed``) and the fault entry in ``signoff/redvane.toml``.
+   * - R5
+     - major
+     - ``convert`` ran its conversions one after the other and could pass its time limit.
+     - Conversions run side by side in child processes, and the other corners than typical convert at
+       +50 uT alone, because the span rows stand at typical.
+     - ``convert``'s wall time in the sign-off run.
+   * - R6
+     - major
+     - The 35 readout runs re-trimmed the whole die and were two thirds of all CPU.
+     - The readout bench is the chain alone on the sensor; trim runs stop after the last reading.
+     - ``readout``, and the CPU time that ``.ci/run`` prints.
+   * - R7
+     - major
+     - The pickup's bias hung on the integrator's VCM divider, so VCM stepped by 35 mV at every peak.
+     - The preamp biases the pickup from its own buffer.
+     - ``excite`` prints ``vcm_pp_mv``; ``loop_buffers``.
+   * - R8
+     - major
+     - The V-to-I's VCM buffer had no loop bench, ``loop_vtoi`` ran at code 32 only, and an ideal
+       amplifier stood between two blocks there.
+     - ``loop_buffers`` covers every buffer; ``loop_vtoi`` runs codes 0, 32 and 63 from the real
+       integrator.
+     - ``pm_buffers``, ``pm_vtoi``.
+   * - R9
+     - minor
+     - No load on VREFP, VREFN and IBIAS, and no supply strap resistance.
+     - Estimated pin wiring, separate straps for the excitation current and the readout, and the
+       host's decoupling in the benches.
+     - ``spice/rv_wires.spice``; every whole-circuit bench.
+   * - R10
+     - minor
+     - Own rows offset_budget, coil_freewheel and vtoi_startup were open.
+     - The integrator's pair and mirror were resized; the freewheel decay is set by the coil's L/R.
+     - ``offset_integrator`` (8 samples); ``idle`` prints the decay; ``signoff/pending``.
+   * - R11
+     - minor
+     - The corners were never crossed.
+     - Each block's shortest bench ran once at ss/70 C/3.0 V, ff/0 C/3.0 V and typical transistors
+       with res and cap at wcs/bcs and bcs/wcs.
+     - The table in ``doc/design_notes.rst``; not part of CI.
+   * - R12
+     - major
+     - With EN held high through power-up and reset, RST_N left the sequencer unknown.
+     - RST_N clears the reset synchroniser as EN low does, so every flop starts known.
+     - ``tests/test_ctrl.py`` (``enable_through_reset``, RTL and gates).
+   * - R13
+     - major
+     - ngspice's answer to ``alterparam`` was never read, so a wrong name ran the old value.
+     - Every command's output is checked, and an error fails the run.
+     - ``tests/test_ngspice.py``.
+   * - R14
+     - minor
+     - Tests let slips through in ``pulse_peak``, ``edge_delay``, the model's delays, the
+       nonlinearity, the turn of the excitation, the fingerprint, ``ramp_intercept``, ``read_code``
+       and the loop decks' phase margin.
+     - Known answers tight enough to catch each slip, tried by planting it in a copy.
+     - ``tests/test_measure.py``, ``tests/test_model.py``, ``tests/test_bench.py``,
+       ``tests/test_loops.py``.
+   * - R15
+     - minor
+     - Documents claimed an EN_A fall time nobody printed, named no run for the plots, and called the
+       500-clock REFSEL period the excitation period.
+     - ``idle`` prints ``en_a_fall_ns``, the datasheet names the folder of every plot, and the RTL and
+       datasheet were corrected. ``en_clear_hold`` covers EN falling just before and just after the
+       clock edge.
+     - ``idle``; ``signoff/pending`` (``en_clear_hold``).
+   * - R16
+     - minor
+     - The leaf schematics held islands of net labels, so matched pairs could not be seen.
+     - Every leaf schematic was redrawn with its matched groups wired, and the netlists compared
+       before and after.
+     - ``make netlist``.

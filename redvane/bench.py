@@ -93,15 +93,15 @@ def excite(corner):
     result = trimming.trim_ipk(die, vddd=1.2, log=lambda line: print(line, flush=True))
     say("trim_ipk", result.ipk_code)
     rig.set_codes(die, result.ipk_code, trimming.MIDDLE)
-    stop = seq.half_start(3) + 0.1e-6
-    wave = die.run(stop, corner.vdd, corner.vddd, corner.temp)
+    # the first whole period, halves 0 and 1
+    wave = die.run(seq.half_start(2) + 0.1e-6, corner.vdd, corner.vddd, corner.temp)
     check_fingerprint(result, integrator_fingerprint(wave))
-    say("ipk_ma", measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(1), seq.half_start(3)))
-    for half in (1, 2):
+    say("ipk_ma", measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_start(2)))
+    for half in (0, 1):
         intercept = measure.ramp_intercept(wave["time"], wave["coil_ma"], seq.half_start(half), seq.half_peak(half))
         say(f"ramp_intercept_ns_half{half}", 1e9 * intercept)
-    # VCM over the settled period, which the pickup's common mode must not move
-    _, vcm = measure.window(wave["time"], wave["vcm"], seq.half_start(1), seq.half_start(3))
+    # VCM over that period, which the pickup's common mode must not move
+    _, vcm = measure.window(wave["time"], wave["vcm"], seq.half_start(0), seq.half_start(2))
     say("vcm_pp_mv", 1e3 * float(vcm.max() - vcm.min()))
 
 
@@ -188,17 +188,19 @@ def _conversion_summary(corner, codes, field, enfall):
 
 
 def convert(corner):
-    fields = [float(word) for word in os.environ.get("REDVANE_FIELDS", "50 -50").split()]
+    # The span rows stand at typical alone, so the other corners convert at +50 uT only.
+    default = "50 -50" if os.environ.get("SIGNOFF_CORNER") == "typical" else "50"
+    fields = [float(word) for word in os.environ.get("REDVANE_FIELDS", default).split()]
     die, result = trimmed(corner)
 
     # block run for the model: the chain at the corner, bench-driven
-    wave = die.run(seq.half_start(3) + 0.05e-6, corner.vdd, corner.vddd, corner.temp)
+    wave = die.run(seq.half_start(2) + 0.05e-6, corner.vdd, corner.vddd, corner.temp)
     check_fingerprint(result, integrator_fingerprint(wave))
-    rise, fall = delays(wave, corner.vddd)
-    excitation = model.Excitation.from_waveform(wave["time"], wave["coil_ma"], seq.half_start(1), seq.half_start(2))
+    rise, fall = delays(wave, corner.vddd, negative_half=0, positive_half=1)
+    excitation = model.Excitation.from_waveform(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_start(1))
     say("model_delay_rise_ns", 1e9 * rise)
     say("model_delay_fall_ns", 1e9 * fall)
-    keep = (wave["time"] >= seq.half_start(1)) & (wave["time"] <= seq.half_start(3))
+    keep = (wave["time"] >= seq.half_start(0)) & (wave["time"] <= seq.half_start(2))
     numpy.savez_compressed(corner.folder / "block_run.npz", **{name: wave[name][keep] for name in ("time", "coil_ma", "pick", "cmp")})
 
     # whole circuit with the logic, the fields side by side; EN drops after the first code at the first field

@@ -1,4 +1,4 @@
-"""The datasheet's curves, from the convert bench's run folder at the typical corner.
+"""The datasheet's curves, from the run folder of make sweep (convert at the typical corner).
 
     python3 -m redvane.plots [RUN_FOLDER]
 """
@@ -37,25 +37,27 @@ def main(argv=sys.argv[1:]):
     axes[2].set_xlabel("time from a valley (us)")
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle("One excitation period after trim, typical corner, 0 uT (schematic)")
+    figure.suptitle("One excitation period after trim, typical corner, 0 uT\n"
+                    "(readout core extracted, the rest schematic; make sweep)", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/excitation_period.png", dpi=80)
 
     # code against field: the model and the whole circuit
-    excitation = model.Excitation.from_waveform(block["time"], block["coil_ma"], seq.half_start(1), seq.half_start(2))
+    excitation = model.Excitation.from_waveform(block["time"], block["coil_ma"], seq.half_start(0), seq.half_start(1))
     fields = np.linspace(-100, 100, 81)
     codes = [model.code(excitation, field, results["delay_rise"], results["delay_fall"]) for field in fields]
     figure, axis = plt.subplots(figsize=(7, 4))
     axis.plot(fields, codes, label="model, from the block run")
     measured = {float(field): code for field, code in results["codes"].items()}
-    axis.plot(list(measured), list(measured.values()), "o", label="whole circuit with the logic (schematic)")
+    axis.plot(list(measured), list(measured.values()), "o", label="whole circuit with the logic (readout core extracted)")
     axis.set_xlabel("external field (uT)")
     axis.set_ylabel("CODE")
     axis.grid(alpha=0.3)
     axis.legend()
-    figure.suptitle("First code after enable, typical corner")
+    figure.suptitle("First code after enable, typical corner (make sweep)")
     figure.tight_layout()
     figure.savefig(ROOT / "doc/code_against_field.png", dpi=80)
+    print(f"plots drawn from {run}")
     return 0
 
 

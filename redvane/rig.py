@@ -51,21 +51,26 @@ def _pwl(points):
 
 
 def control_steps(halves):
-    """The bench's own control waveforms for a conversion start and the given number of half-periods."""
+    """The bench's own control waveforms for a start and the given number of half-periods.
+
+    They follow the logic's sequence but for two things: the coil current goes negative first, and
+    the preset lets go at the first valley, so halves 0 and 1 already hold a falling and a rising
+    decision and a settled period. No figure of these runs depends on the order.
+    """
     clamp = [(0, 1), (seq.half_start(0), 0)]
     refsel = [(0, 0)]
-    direction = [(0, 1)]
+    direction = [(0, 0)]
     for k in range(halves):
         refsel += [(seq.half_start(k), 1), (seq.half_peak(k), 0)]
         if k:
             clamp += [(seq.half_start(k) - seq.CLOCK, 1), (seq.half_start(k), 0)]
-            direction += [(seq.half_start(k), 1 if seq.direction(k) > 0 else 0)]
+            direction += [(seq.half_start(k), 0 if seq.direction(k) > 0 else 1)]
     return {
         "en_a": [(0, 0), (seq.EN_A_RISE, 1)],
         "refsel": refsel,
         "clamp": clamp,
         "dir": direction,
-        "preset": [(0, 1), (seq.half_peak(0), 0)],
+        "preset": [(0, 1), (seq.half_start(0), 0)],
     }
 
 
@@ -108,9 +113,10 @@ def deck(header, netlist, halves=5, logic=False, hext=0.0):
         else:
             lines.append(f"r{name}_pick {name}_bench {name}_drive 100")
         lines.append(f"x{name}_buffer {name} {name}_drive vddd_host 0 sg13g2_buf_1")
+    # pin-set trim bits
     for bit in range(CODE_BITS):
         lines.append(f"vipk{bit}_bench ipk{bit}_bench 0 {{ipk{bit}*vddd}}")
-        lines.append(f"xipk{bit}_buffer trim_ipk{bit} ipk{bit}_bench vddd_host 0 sg13g2_buf_1")
+        lines.append(f"ripk{bit}_host ipk{bit}_bench trim_ipk{bit} 1k")
         lines += vos_drive(bit)
     ipk = " ".join(f"trim_ipk{b}" for b in reversed(range(CODE_BITS)))
     vos = " ".join(f"trim_vos{b}" for b in reversed(range(CODE_BITS)))
@@ -124,7 +130,8 @@ def deck(header, netlist, halves=5, logic=False, hext=0.0):
     ]
     if logic:
         lines += logic_lines()
-    lines += pacer(pulse_times(halves, hext))
+    # the logic's sequence turns the current positive first, the bench's own negative first
+    lines += pacer(pulse_times(halves, hext, negative_first=not logic))
     lines += [
         ".save v(valid) v(ovr) v(en) v(en_a) " + " ".join(f"v(code{bit})" for bit in range(12)) if logic else "*",
         ".save v(cmp) v(pick_p) v(pick_n) i(vcoil) i(vdda) i(vddd) v(xana.vint) v(xana.vcm) v(exc_p) v(exc_n)",
@@ -212,14 +219,12 @@ def idle_deck(header, netlist):
 VOS_PARAMS = ".param vosfirst=1e-9 vosswitch=1 " + " ".join(f"voss{b}=0 vosa{b}=0 vosb{b}=0" for b in range(CODE_BITS))
 
 
-def vos_drive(bit, buffered=True):
-    """One TRIM_VOS bit: the start code, code a from time vosfirst, code b from vosswitch. A pin-set bit
-    comes from a kit buffer, or from a 1 kohm source where the bench has no logic to stand for."""
-    source = (f"vvos{bit}_bench vos{bit}_bench 0 pwl(0 {{voss{bit}*vddd}} {{vosfirst}} {{voss{bit}*vddd}} "
-              f"{{vosfirst+100p}} {{vosa{bit}*vddd}} {{vosswitch}} {{vosa{bit}*vddd}} {{vosswitch+100p}} {{vosb{bit}*vddd}})")
-    if buffered:
-        return [source, f"xvos{bit}_buffer trim_vos{bit} vos{bit}_bench vddd_host 0 sg13g2_buf_1"]
-    return [source, f"rvos{bit}_host vos{bit}_bench trim_vos{bit} 1k"]
+def vos_drive(bit):
+    """One TRIM_VOS bit: the start code, code a from time vosfirst, code b from vosswitch. The pin-set
+    bits are static but for the trim's one switch, so a 1 kohm source stands for the host's driver."""
+    return [f"vvos{bit}_bench vos{bit}_bench 0 pwl(0 {{voss{bit}*vddd}} {{vosfirst}} {{voss{bit}*vddd}} "
+            f"{{vosfirst+100p}} {{vosa{bit}*vddd}} {{vosswitch}} {{vosa{bit}*vddd}} {{vosswitch+100p}} {{vosb{bit}*vddd}})",
+            f"rvos{bit}_host vos{bit}_bench trim_vos{bit} 1k"]
 
 
 def sink_current(halves, peak_ma):
@@ -235,16 +240,10 @@ READOUT_CONTROLS = ("en_a", "dir", "preset")
 
 
 def readout_steps(halves):
-    """Control waveforms of the readout rig.
-
-    The chain starts enabled from its operating point, because its own start-up is no part of what the
-    rig reads and cost a third of a run. The coil current goes negative first and the preset lets go
-    before the first pulse, so halves 0 and 1 already hold a falling and a rising decision.
-    """
-    direction = [(0, 0)]
-    for k in range(1, halves):
-        direction.append((seq.half_start(k), 0 if seq.direction(k) > 0 else 1))
-    return {"en_a": [(0, 1)], "dir": direction, "preset": [(0, 1), (seq.half_start(0), 0)]}
+    """Control waveforms of the readout rig: the whole rig's, with the chain enabled from its operating
+    point, because its own start-up cost a third of a run and no figure reads it."""
+    steps = control_steps(halves)
+    return {"en_a": [(0, 1)], "dir": steps["dir"], "preset": steps["preset"]}
 
 
 # Step control. The ramps run at a 20 ns ceiling, and a pacing source puts a corner every 5 ns across
@@ -331,7 +330,7 @@ def readout_deck(header, netlist, halves=5, peak_ma=10.0):
                   f"x{name}_buffer {name} {name}_drive vddd_host 0 sg13g2_buf_1",
                   f"xup_{name} vdda vddd 0 {name} {name}_hv {name}_hv_b rv_lvlup"]
     for bit in range(CODE_BITS):
-        lines += vos_drive(bit, buffered=False)
+        lines += vos_drive(bit)
         lines.append(f"xup_vos{bit} vdda vddd 0 trim_vos{bit} vos{bit}_hv vos{bit}_hv_b rv_lvlup")
         lines.append(f"xw_vos{bit} vos{bit}_hv 0 cparasitic c=8f")
     vos = " ".join(f"vos{b}_hv" for b in reversed(range(CODE_BITS)))

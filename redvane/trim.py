@@ -18,7 +18,8 @@ from . import rig
 from . import sequence as seq
 
 TARGET_MA = 10.0
-STEP = 1.016
+# the gain law of the binary-bypass strings, g = (90 + code) / (156.25 - code), is 1.65% a code at the middle
+STEP = 1.0165
 MIDDLE = 32
 OFFSET_CODES = (24, 40)
 TRIM_VDD = 3.3
@@ -26,7 +27,6 @@ TRIM_TEMP = 27.0
 CODES = range(0, 64)
 # the first ramp's peak comes at half_peak(0); runs stop a little after it
 FIRST_RAMP_MARGIN = 0.2e-6
-SETTLED_HALF = 1
 PULSE_TAIL = seq.PULSE_END
 PREAMP_GAIN = 10.0
 # the readout rig reads its fingerprint this long before the first ramp, then takes the run's code
@@ -169,18 +169,13 @@ def ipk_guess(die, vddd, log):
 
 
 def trim_ipk(die, vddd=1.2, log=print):
-    """The peak-current code of a die, from the excitation path alone. TRIM_VOS stays at the middle.
-
-    Run 2 stops once the settled half it reads has peaked, at half 1.
-    """
+    """The peak-current code of a die, from two first ramps. TRIM_VOS stays at the middle."""
     first, guess, print_fingerprint = ipk_guess(die, vddd, log)
     rig.set_codes(die, guess, MIDDLE)
-    wave = die.run(seq.half_peak(SETTLED_HALF) + FIRST_RAMP_MARGIN, TRIM_VDD, vddd, TRIM_TEMP)
+    wave = die.run(seq.half_peak(0) + FIRST_RAMP_MARGIN, TRIM_VDD, vddd, TRIM_TEMP)
     peak2 = first_ramp_peak(wave)
-    settled = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(SETTLED_HALF),
-                                     seq.half_peak(SETTLED_HALF) + FIRST_RAMP_MARGIN)
-    ipk_code = clamp(round(ipk_settled((first.ipk_code, first.peak_ma), (guess, peak2), settled)))
-    log(f"trim run 2: TRIM_IPK {guess}, peak {peak2:.3f} mA, settled {settled:.3f} mA; TRIM_IPK {ipk_code}")
+    ipk_code = clamp(round(ipk_settled((first.ipk_code, first.peak_ma), (guess, peak2), peak2)))
+    log(f"trim run 2: TRIM_IPK {guess}, peak {peak2:.3f} mA; TRIM_IPK {ipk_code}")
     return Result(ipk_code, MIDDLE, [first, Reading(guess, peak2)], print_fingerprint)
 
 
@@ -190,21 +185,20 @@ def trim(die, vddd=1.2, log=print):
 
     # run 2: that code, and the mismatch at two offset codes on successive periods
     low, high = OFFSET_CODES
-    rig.set_codes(die, guess, low, high, seq.half_peak(2))
-    wave = die.run(seq.half_start(4) + PULSE_TAIL, TRIM_VDD, vddd, TRIM_TEMP)
+    rig.set_codes(die, guess, low, high, seq.half_peak(1))
+    wave = die.run(seq.half_start(3) + PULSE_TAIL, TRIM_VDD, vddd, TRIM_TEMP)
     peak2 = first_ramp_peak(wave)
-    settled = measure.peak_magnitude(wave["time"], wave["coil_ma"], seq.half_start(2), seq.half_start(3))
     mismatch_low, mismatch_high = offset_readings(wave, vddd)
     readings = [first, Reading(guess, peak2, (low, high), (1e9 * mismatch_low, 1e9 * mismatch_high))]
-    ipk_code = clamp(round(ipk_settled((first.ipk_code, first.peak_ma), (guess, peak2), settled)))
+    ipk_code = clamp(round(ipk_settled((first.ipk_code, first.peak_ma), (guess, peak2), peak2)))
     vos_code = clamp(round(vos_from_two((low, mismatch_low), (high, mismatch_high))))
-    log(f"trim run 2: TRIM_IPK {guess}, peak {peak2:.3f} mA, settled {settled:.3f} mA; mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, "
+    log(f"trim run 2: TRIM_IPK {guess}, peak {peak2:.3f} mA; mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, "
         f"{1e9 * mismatch_high:.2f} ns at {high}")
     log(f"trim: TRIM_IPK {ipk_code}, TRIM_VOS {vos_code}")
     return Result(ipk_code, vos_code, readings, print_fingerprint)
 
 
-def offset_readings(wave, vddd, halves=(1, 2, 3, 4)):
+def offset_readings(wave, vddd, halves=(0, 1, 2, 3)):
     """Signed mismatch at the first offset code and at the second, each from a negative half and the
     positive half after it."""
     try:
@@ -224,7 +218,7 @@ def trim_vos(die, vddd=1.2, log=print):
     low, high = OFFSET_CODES
     rig.set_vos(die, MIDDLE, low, high, seq.half_start(0) - READOUT_FINGERPRINT_LEAD / 2, seq.half_peak(1))
     wave = die.run(seq.half_start(3) + PULSE_TAIL, TRIM_VDD, vddd, TRIM_TEMP)
-    mismatch_low, mismatch_high = offset_readings(wave, vddd, (0, 1, 2, 3))
+    mismatch_low, mismatch_high = offset_readings(wave, vddd)
     vos_code = clamp(round(vos_from_two((low, mismatch_low), (high, mismatch_high))))
     log(f"trim: mismatch {1e9 * mismatch_low:.2f} ns at TRIM_VOS {low}, {1e9 * mismatch_high:.2f} ns at {high}; TRIM_VOS {vos_code}")
     reading = Reading(MIDDLE, 0.0, (low, high), (1e9 * mismatch_low, 1e9 * mismatch_high))

@@ -9,7 +9,7 @@ from redvane import trim
 
 
 def gain(code):
-    return 0.6 * 1.016 ** code
+    return 0.6 * 1.0165 ** code
 
 
 def test_one_reading_follows_the_geometric_step():

@@ -38,36 +38,6 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDDA}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDDA}
 T {2x NMOS for balanced edges} 960 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MTA l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=A_tail}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=IB}
-C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=VDDA}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDDA}
-T {20 uA tail} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MIA1 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=A_x1}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=SUM}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=A_tail}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDDA}
-T {10 uA each, wide for offset} 1560 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MIA2 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=A_x2}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=VCM}
-C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=A_tail}
-C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDDA}
-T {matched to the other input} 1860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MMA1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=A_x1}
-C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=A_x1}
-C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {10 uA mirror, long L} 2160 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MMA2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l33 lab=A_x2}
-C {lab_pin.sym} 2380 0 0 0 {name=l34 lab=A_x1}
-C {lab_pin.sym} 2420 30 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 2420 0 0 0 {name=l36 lab=VSS}
-T {matched mirror} 2460 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=MCA l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l37 lab=VINT}
 C {lab_pin.sym} 2680 0 0 0 {name=l38 lab=A_x2}
@@ -80,14 +50,14 @@ C {lab_pin.sym} 2980 0 0 0 {name=l42 lab=IB}
 C {lab_pin.sym} 3020 -30 0 0 {name=l43 lab=VDDA}
 C {lab_pin.sym} 3020 0 0 0 {name=l44 lab=VDDA}
 T {60 uA load} 3060 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=RZA w=1u l=15.206u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=RZA w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 -30 0 0 {name=l45 lab=VINT}
 C {lab_pin.sym} 3300 30 0 0 {name=l46 lab=A_z}
-T {zero nulling, near 1/gm} 3360 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=CCA model=cap_cmim w=20.000u l=20.000u m=1 spiceprefix=X}
+T {about 2.5/gm of MCA, cancels the output pole} 3360 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=CCA model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 0 {name=l47 lab=A_z}
 C {lab_pin.sym} 0 280 0 0 {name=l48 lab=A_x2}
-T {0.6 pF Miller} 60 290 0 0 0.15 0.15 {}
+T {2.2 pF Miller, sized with the pair gm} 60 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 250 0 0 {name=MOA1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 0 {name=l49 lab=A_x1}
 C {lab_pin.sym} 280 250 0 0 {name=l50 lab=ENB}
@@ -104,52 +74,16 @@ C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=CI model=cap_cmim w=81.5u l=81.5u m
 C {lab_pin.sym} 900 220 0 0 {name=l57 lab=VINT}
 C {lab_pin.sym} 900 280 0 0 {name=l58 lab=SUM}
 T {10 pF integrating cap} 960 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=RI w=1u l=580.114u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 220 0 0 {name=l59 lab=SUM}
-C {lab_pin.sym} 1200 280 0 0 {name=l60 lab=RIN}
-T {150k, 2 uA at 0.3 V} 1260 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=MSN l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 0 {name=l61 lab=RIN}
-C {lab_pin.sym} 1480 250 0 0 {name=l62 lab=SELN}
-C {lab_pin.sym} 1520 280 0 0 {name=l63 lab=VREFN}
-C {lab_pin.sym} 1520 250 0 0 {name=l64 lab=VSS}
-T {ramp up, Ron under 0.2% of RI} 1560 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 250 0 0 {name=MSP l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 220 0 0 {name=l65 lab=RIN}
-C {lab_pin.sym} 1780 250 0 0 {name=l66 lab=SELP}
-C {lab_pin.sym} 1820 280 0 0 {name=l67 lab=VREFP}
-C {lab_pin.sym} 1820 250 0 0 {name=l68 lab=VSS}
-T {ramp down, same size as MSN} 1860 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 250 0 0 {name=MCL l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 220 0 0 {name=l69 lab=VINT}
 C {lab_pin.sym} 2080 250 0 0 {name=l70 lab=CLG}
 C {lab_pin.sym} 2120 280 0 0 {name=l71 lab=SUM}
 C {lab_pin.sym} 2120 250 0 0 {name=l72 lab=VSS}
 T {clamp, settles CI in 3 ns} 2160 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 250 0 0 {name=MDP l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 220 0 0 {name=l73 lab=DIVP}
-C {lab_pin.sym} 2380 250 0 0 {name=l74 lab=EN}
-C {lab_pin.sym} 2420 280 0 0 {name=l75 lab=VREFP}
-C {lab_pin.sym} 2420 250 0 0 {name=l76 lab=VSS}
-T {divider enable, wide to keep VCM centred} 2460 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2700 250 0 0 {name=RDP w=1u l=386.652u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 220 0 0 {name=l77 lab=DIVP}
-C {lab_pin.sym} 2700 280 0 0 {name=l78 lab=VCM}
-T {100k, 3 uA from the references} 2760 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3000 250 0 0 {name=RDN w=1u l=386.652u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3000 220 0 0 {name=l79 lab=VCM}
-C {lab_pin.sym} 3000 280 0 0 {name=l80 lab=DIVN}
-T {matched to RDP} 3060 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 250 0 0 {name=MDN l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 220 0 0 {name=l81 lab=DIVN}
-C {lab_pin.sym} 3280 250 0 0 {name=l82 lab=EN}
-C {lab_pin.sym} 3320 280 0 0 {name=l83 lab=VREFN}
-C {lab_pin.sym} 3320 250 0 0 {name=l84 lab=VSS}
-T {same as MDP} 3360 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CV model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l85 lab=VCM}
 C {lab_pin.sym} 0 530 0 0 {name=l86 lab=VSS}
-T {0.5 pF, settles in 25 ns at enable} 60 540 0 0 0.15 0.15 {}
+T {0.5 pF, with the pair gate VCM settles in 0.5 us at enable} 60 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MOV l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 0 {name=l87 lab=VCM}
 C {lab_pin.sym} 280 500 0 0 {name=l88 lab=ENB}
@@ -258,3 +192,88 @@ C {lab_pin.sym} 1780 750 0 0 {name=l156 lab=REFSEL}
 C {lab_pin.sym} 1820 720 0 0 {name=l157 lab=sp_mid}
 C {lab_pin.sym} 1820 750 0 0 {name=l158 lab=VDDA}
 T {series pull-up, 4x} 1860 790 0 0 0.15 0.15 {}
+T {input pair and mirror} 0 920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=MTA l=2u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=lg1 lab=VDDA}
+C {lab_pin.sym} 180 1000 0 0 {name=lg2 lab=IB}
+C {lab_pin.sym} 220 1000 0 0 {name=lg3 lab=VDDA}
+T {60 uA tail} 260 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MIA1 l=2u w=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 1200 0 0 {name=lg4 lab=SUM}
+C {lab_pin.sym} 120 1200 0 0 {name=lg5 lab=VDDA}
+T {30 uA each, 600 um2 for offset} -300 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1200 0 0 {name=MIA2 l=2u w=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1200 0 0 {name=lg6 lab=VCM}
+C {lab_pin.sym} 320 1200 0 0 {name=lg7 lab=VDDA}
+T {matched to the other input} 360 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1400 0 0 {name=MMA1 l=8u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1430 0 0 {name=lg8 lab=VSS}
+C {lab_pin.sym} 120 1400 0 0 {name=lg9 lab=VSS}
+T {density of MCA, 192 um2 for offset} -300 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1400 0 0 {name=MMA2 l=8u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1400 0 0 {name=lg10 lab=VSS}
+T {matched mirror} 360 1440 0 0 0.15 0.15 {}
+N 220 1030 220 1100 {lab=A_tail}
+N 120 1170 120 1100 {lab=A_tail}
+N 120 1100 220 1100 {lab=A_tail}
+N 220 1100 320 1100 {lab=A_tail}
+N 320 1100 320 1170 {lab=A_tail}
+C {lab_pin.sym} 220 1100 0 0 {name=lg11 lab=A_tail}
+N 120 1230 120 1300 {lab=A_x1}
+N 120 1300 120 1370 {lab=A_x1}
+N 80 1400 80 1300 {lab=A_x1}
+N 80 1300 120 1300 {lab=A_x1}
+N 280 1400 200 1400 {lab=A_x1}
+N 200 1400 200 1300 {lab=A_x1}
+N 200 1300 120 1300 {lab=A_x1}
+C {lab_pin.sym} 200 1300 0 0 {name=lg12 lab=A_x1}
+N 320 1230 320 1300 {lab=A_x2}
+N 320 1300 320 1370 {lab=A_x2}
+C {lab_pin.sym} 320 1300 0 0 {name=lg13 lab=A_x2}
+N 120 1430 320 1430 {lab=VSS}
+T {input resistor and reference switches} 700 920 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 900 1150 0 0 {name=RI w=1u l=580.114u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1120 0 0 {name=lg14 lab=SUM}
+T {150k, 2 uA at 0.3 V} 960 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MSN l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1300 0 0 {name=lg15 lab=SELN}
+C {lab_pin.sym} 820 1330 0 0 {name=lg16 lab=VREFN}
+C {lab_pin.sym} 820 1300 0 0 {name=lg17 lab=VSS}
+T {ramp up, Ron under 0.2% of RI} 400 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1300 0 0 {name=MSP l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1300 0 0 {name=lg18 lab=SELP}
+C {lab_pin.sym} 1020 1330 0 0 {name=lg19 lab=VREFP}
+C {lab_pin.sym} 1020 1300 0 0 {name=lg20 lab=VSS}
+T {ramp down, same size as MSN} 1060 1340 0 0 0.15 0.15 {}
+N 900 1180 900 1220 {lab=RIN}
+N 900 1220 820 1220 {lab=RIN}
+N 820 1220 820 1270 {lab=RIN}
+N 900 1220 1020 1220 {lab=RIN}
+N 1020 1220 1020 1270 {lab=RIN}
+C {lab_pin.sym} 900 1220 0 0 {name=lg21 lab=RIN}
+T {VCM divider} 1400 920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1150 0 0 {name=MDP l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1150 0 0 {name=lg22 lab=EN}
+C {lab_pin.sym} 1420 1180 0 0 {name=lg23 lab=VREFP}
+C {lab_pin.sym} 1420 1150 0 0 {name=lg24 lab=VSS}
+T {divider enable, wide to keep VCM centred} 1000 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 1150 0 0 {name=RDP w=1u l=386.652u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {100k, 3 uA from the references} 1660 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=RDN w=1u l=386.652u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {matched to RDP} 1660 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1450 0 0 {name=MDN l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1450 0 0 {name=lg25 lab=EN}
+C {lab_pin.sym} 1420 1480 0 0 {name=lg26 lab=VREFN}
+C {lab_pin.sym} 1420 1450 0 0 {name=lg27 lab=VSS}
+T {same as MDP} 1000 1490 0 0 0.15 0.15 {}
+N 1420 1120 1420 1080 {lab=DIVP}
+N 1420 1080 1600 1080 {lab=DIVP}
+N 1600 1080 1600 1120 {lab=DIVP}
+C {lab_pin.sym} 1600 1080 0 0 {name=lg28 lab=DIVP}
+N 1600 1180 1600 1225 {lab=VCM}
+N 1600 1225 1600 1270 {lab=VCM}
+C {lab_pin.sym} 1600 1225 0 0 {name=lg29 lab=VCM}
+N 1600 1330 1600 1380 {lab=DIVN}
+N 1600 1380 1420 1380 {lab=DIVN}
+N 1420 1380 1420 1420 {lab=DIVN}
+C {lab_pin.sym} 1600 1380 0 0 {name=lg30 lab=DIVN}
