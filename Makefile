@@ -53,7 +53,7 @@ build/rtl/rv_ctrl.spice: rtl/rv_ctrl.sv flow/synth.tcl flow/verilog_to_spice.py
 
 # one bench at one corner
 bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # the main job: conversions across the field range, whole circuit at the typical corner
 SWEEP_FIELDS ?= -100 -50 0 50 100

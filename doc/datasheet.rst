@@ -81,17 +81,22 @@ VDDA opens. CODE and OVR keep their values until RST_N or the next result.
 Trim
 ----
 
-Each die gets two codes, found from two short runs at 3.3 V and 27 C. The peak-current code sets
-the gain of the V-to-I on a geometric ladder of 1.6% per code (0.6 to 1.65), and the offset code
-moves the preamp's offset by 0.25 mV per code, with code 32 in the middle. The procedure is
-``redvane/trim.py``:
+Each die gets two codes from short runs at 3.3 V and 27 C. The peak-current code sets the gain of
+the V-to-I's difference network, two complementary strings of binary-bypass rppd segments whose
+law is g = (90 + code) / (156.25 - code), 1.65% a code at the middle and 0.59 to 1.68 of nominal
+over the 64 codes. The offset code moves the preamp's offset by 0.23 mV a code (plus and minus
+7.3 mV), with code 32 in the middle. The procedure is ``redvane/trim.py``:
 
 1. At TRIM_IPK 32, read the peak current of the first ramp, and take the code for 10 mA from the
-   logarithm of the reading.
-2. At that code, read the first ramp again, the peak of a settled half-period, and the delay
-   mismatch at TRIM_VOS 24 on one excitation period and at TRIM_VOS 40 on the next. The die's
-   own step comes from the two first-ramp readings, and the settled peak is pulled to 10 mA along
-   it. The offset code is where the secant of the mismatch crosses zero.
+   logarithm of the reading and the nominal step.
+2. At that code, read the first ramp again. The die's own step comes from the two readings, and
+   the code for 10 mA follows from the secant of the logarithm of the peak against the code.
+3. With the readout running, read the delay mismatch at TRIM_VOS 24 on one excitation period and
+   at TRIM_VOS 40 on the next, so that only the offset code changes between the two readings. The
+   offset code is where the secant of the mismatch crosses zero.
+
+The first ramp reads the same peak as the settled ramps within 0.1% (typical, schematic), so the
+trim needs no settled period. Step 3 rides on step 2's run where both codes are trimmed together.
 
 Results
 -------

@@ -177,6 +177,14 @@ Readout bench re-trimmed the whole die
    pulse, so one run at two offset codes holds four decisions in 17.4 us. A typical run went from
    about 11 to under 2 minutes of CPU.
 
+Start-up in every trim run
+   Each whole-circuit run spent some 2500 of its time points in the start phase, about two minutes
+   of CPU, and a die's trim and measuring runs start three times. Runs without the logic now start
+   enabled from their operating point, with the integrator clamped, so the start costs a few dozen
+   points; the first ramp's peak at typical moved from 10.6153 to 10.6151 mA (``first_ramp``). The
+   conversions and the idle bench keep the real start from EN through the logic, so ``first_code``
+   and the V-to-I's start stay covered.
+
 Delays moved with the step size
    The pickup pulse's peak, taken from a parabola through three samples, moved by up to 0.7 ns with
    the simulator's step pattern, because its top is flat. A least-squares parabola through the

@@ -100,9 +100,26 @@ def excite(corner):
     for half in (0, 1):
         intercept = measure.ramp_intercept(wave["time"], wave["coil_ma"], seq.half_start(half), seq.half_peak(half))
         say(f"ramp_intercept_ns_half{half}", 1e9 * intercept)
-    # VCM over that period, which the pickup's common mode must not move
+    # VCM over that period, which the pickup's common mode must not move, and over the ramps alone,
+    # away from the switches' kicks at each peak and valley
     _, vcm = measure.window(wave["time"], wave["vcm"], seq.half_start(0), seq.half_start(2))
     say("vcm_pp_mv", 1e3 * float(vcm.max() - vcm.min()))
+    say("vcm_ramp_pp_mv", 1e3 * ramp_swing(wave["time"], wave["vcm"], (0, 1)))
+
+
+# the switches' kicks settle within this time of each clamp release and peak
+KICK_SETTLE = 0.3e-6
+
+
+def ramp_swing(time, values, halves):
+    """Peak-to-peak of a waveform over the ramps of the given halves, leaving out KICK_SETTLE after each
+    valley and peak."""
+    parts = []
+    for half in halves:
+        for start, stop in ((seq.half_start(half), seq.half_peak(half)), (seq.half_peak(half), seq.half_start(half + 1))):
+            parts.append(measure.window(time, values, start + KICK_SETTLE, stop - seq.CLOCK)[1])
+    joined = numpy.concatenate(parts)
+    return float(joined.max() - joined.min())
 
 
 def first_ramp(corner):

@@ -24,10 +24,13 @@ SUPPLIES = [
     "cddd_host vddd 0 100n",
     "* the host's drivers have their own supply, so the macro's rails carry the macro alone",
     "vddd_host vddd_host 0 {vddd}",
+    "* host references of 1 kohm, decoupled at the pins as the supplies are",
     "vrefp refp_src 0 1.4",
     "rrefp refp_src vrefp 1k",
+    "crefp_host vrefp 0 100n",
     "vrefn refn_src 0 0.8",
     "rrefn refn_src vrefn 1k",
+    "crefn_host vrefn 0 100n",
 ]
 CONTROLS = ("en_a", "refsel", "clamp", "dir", "preset")
 CODE_BITS = 6
@@ -74,6 +77,17 @@ def control_steps(halves):
     }
 
 
+def host_enable(logic):
+    """The host's EN. With the logic it rises at EN_RISE and falls at enfall, after a falling edge before
+    the first clock. Runs without the logic start enabled from the operating point, because the
+    start-up cost some 2500 time points a run and no figure of those runs reads it; the conversions
+    and the idle bench keep the real start."""
+    if not logic:
+        return "ven_host en_host 0 {vddd}"
+    return (f"ven_host en_host 0 pwl(0 {{vddd}} 1n {{vddd}} 1.1n 0 {seq.EN_RISE:.12g} 0 {seq.EN_RISE + 100e-12:.12g} {{vddd}} "
+            "{enfall} {vddd} {enfall+100p} 0)")
+
+
 def deck(header, netlist, halves=5, logic=False, hext=0.0):
     """The deck text for a die at a field hext (uT). header and netlist are the files that signoff hands a
     command bench."""
@@ -93,8 +107,7 @@ def deck(header, netlist, halves=5, logic=False, hext=0.0):
         "",
         "* supplies and host references",
         *SUPPLIES,
-        f"ven_host en_host 0 pwl(0 {{vddd}} 1n {{vddd}} 1.1n 0 {seq.EN_RISE:.12g} 0 {seq.EN_RISE + 100e-12:.12g} {{vddd}} "
-        "{enfall} {vddd} {enfall+100p} 0)",
+        host_enable(logic),
         "* host bias: 10 uA while the host's EN is high, 10 Mohm output resistance",
         "bibias vdda ibias i = 10u * v(en_host) / vddd",
         "rbias ibias 0 10meg",
@@ -106,6 +119,8 @@ def deck(header, netlist, halves=5, logic=False, hext=0.0):
         "* control pins from kit buffers",
     ]
     steps = control_steps(halves)
+    if not logic:
+        steps["en_a"] = [(0, 1)]
     for name in CONTROLS:
         lines.append(f"v{name}_bench {name}_bench 0 {_pwl(steps[name])}")
         if logic:

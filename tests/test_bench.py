@@ -75,3 +75,24 @@ def test_preamp_fingerprint_is_input_referred():
     assert trim.preamp_fingerprint(wave) == pytest.approx(25.0 / trim.PREAMP_GAIN, rel=1e-6)
     with pytest.raises(KeyError):
         trim.preamp_fingerprint({"time": time, "pre_p": pre_p})
+
+
+def test_ramp_swing_leaves_out_the_kicks():
+    # +0.4 mV on the up ramps, -0.3 mV on the down ramps, and 5 mV kicks at every peak and valley
+    time = np.arange(seq.half_start(0), seq.half_start(2), 2e-9)
+    level = np.zeros_like(time)
+    for half in (0, 1):
+        level[(time >= seq.half_start(half)) & (time < seq.half_peak(half))] = 0.4e-3
+        level[(time >= seq.half_peak(half)) & (time < seq.half_start(half + 1))] = -0.3e-3
+        for edge in (seq.half_start(half), seq.half_peak(half)):
+            level[(time >= edge) & (time < edge + 50e-9)] += 5e-3
+    assert bench.ramp_swing(time, 1.1 + level, (0, 1)) == pytest.approx(0.7e-3, abs=1e-9)
+    # a kick that lasts past the settling time counts
+    level[(time >= seq.half_peak(0)) & (time < seq.half_peak(0) + 0.5e-6)] += 2e-3
+    assert bench.ramp_swing(time, 1.1 + level, (0, 1)) > 2e-3
+
+
+def test_ramp_swing_needs_the_whole_period():
+    time = np.arange(seq.half_start(0), seq.half_start(1), 2e-9)
+    with pytest.raises(Exception):
+        bench.ramp_swing(time, np.zeros_like(time), (0, 1))
