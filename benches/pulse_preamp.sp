@@ -1,6 +1,7 @@
 preamp detection delay on pickup pulses of both polarities
 * The delay runs from each pulse's peak at the pins to the output crossing the comparator's
-* nominal trip point of the same sign (75 mV). mismatch_ns is rising minus falling, unsigned.
+* nominal trip point of the same sign (89 mV, the comparator's static trip at typical).
+* mismatch_ns is rising minus falling, unsigned.
 
 .param amplitude=20m sigma=60n t_pos=1u t_neg=2u
 
@@ -57,8 +58,8 @@ let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 
 * comparator trip points
-let trip = 75m
-let trip_neg = -75m
+let trip = 89m
+let trip_neg = -89m
 
 * pulse peaks at the pins
 meas tran peak_pos max vin from=0.7u to=1.3u

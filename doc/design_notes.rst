@@ -114,6 +114,16 @@ VCM moved with the pickup's common mode
    so the buffer's input has its own 10 kohm and 1 pF filter. VCM now moves by 0.21 to 0.30 mV over
    a period on the schematic and 0.25 to 0.35 mV extracted.
 
+Pickup common mode rang only with the drawn preamp
+   Each peak and valley rang the pickup's common mode for about 0.3 us, and the extracted preamp
+   doubled the time points of every bench that held it, while the schematic showed no ring. The
+   ring is the sensor's own common-mode resonance, about 84 MHz with a Q near 22, and the schematic
+   rings alike at a 0.25 ns step; Gear integration at the schematic's coarse steps damped it away,
+   while the drawn preamp's wiring kept the steps short. In the layout, OUTP and OUTN ran beside INP
+   and INN with 13 to 21 fF, which turned the ring into 0.7 mV of differential signal. The outputs
+   are now routed last and the pins beside the quiet nets, which brings the differential ring at the
+   valley to 0.19 mV and the time points of 6.7 us of the readout bench from 3081 to 2493.
+
 Logic
 -----
 
@@ -205,13 +215,14 @@ Too-small steps in the sign-off run
    and 3.6 V in its measuring run), and the typical die at 0 C of ``ipk_trimmed_temperature``
    stopped 6.9 us into its measuring run with the trouble at VREFP. The rig allows a 5 ns step, and
    the comparator's hysteresis bench needed a 0.5 ns maximum step for the same kind of failure.
-   Not fixed yet, and both rows stand in ``signoff/pending``.
+   The cause was the latch nodes with no linear capacitance (see the readout chain above); the
+   drawn comparator, the level shifter's estimated wiring and the paced steps cure it.
 
 Planted fault timed out at fast_hot
    With the sense resistor drawn twice as wide, the trim runs out of range and the excitation runs
    at 16.5 mA at fast_hot. That run of ``excite`` took over the bench's 20 minutes, so the fault's
-   row gave an error rather than a miss and the fault did not count as caught. The trimmed benches
-   now allow 45 and 30 minutes a run.
+   row gave an error rather than a miss and the fault did not count as caught. The fault now aims
+   at the project row ``ipk_untrimmed`` of the ``first_ramp`` bench, a 4 us run at gain code 32.
 
 Second run of a loaded circuit stopped
    After a trim run of 4.2 us, the next run of the same circuit after alterparam and reset stopped at
@@ -224,7 +235,10 @@ Second run of a loaded circuit stopped
 First ramp reads low
    The first ramp after enable peaks about 4% below the settled ramps at typical, because the
    references and VCM are still settling. A trim on the first ramp alone would set the wrong code.
-   The trim now takes the die's step from the two first ramps and pulls a settled peak to 10 mA.
+   The trim took the die's step from the two first ramps and pulled a settled peak to 10 mA. With
+   the V-to-I's clean start and runs that start from their operating point, the first ramp reads
+   9.959 mA against 9.970 mA over the period after it (``excite``, typical), so the trim reads two
+   first ramps alone.
 
 Clock from a file source
    A conversion with the logic in d_cosim takes some 670 time points a microsecond, because d_osc
@@ -244,3 +258,105 @@ Logic as transistors is too slow for a whole active sequence
    the power-down current in a second run with the logic as kit-cell transistors, EN low and CLK
    running. EN low clears every flop but CODE and OVR without a clock, so the logic's state in
    power-down does not depend on when EN fell.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once, outside CI, at the crossings that the specification's ranges
+allow: ss at 70 C and 3.0 V with wcs passives (ss_hot_low), ff at 0 C and 3.0 V with bcs passives
+(ff_cold_low), and typical transistors at 3.3 V and 27 C with res and cap at wcs/bcs and at bcs/wcs.
+The logic supply was 1.08 V at the 3.0 V crossings. The runs used scratch configurations that add
+these four corners to the locked three; the preamp, comparator and level shifter are extracted, the
+rest schematic. Nothing failed, so no crossing became a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot_low
+     - ff_cold_low
+     - tt_rwcs_cbcs
+     - tt_rbcs_cwcs
+   * - preamp ``pulse.mismatch_ns``
+     - 5 or less
+     - 0.19
+     - 0.22
+     - 0.24
+     - 0.18
+   * - comparator ``pulse.mismatch_ns``
+     - 5 or less
+     - 0.04
+     - 0.14
+     - 0.19
+     - 0.18
+   * - level shifter ``pulse.mismatch_ns``
+     - 5 or less
+     - 0.03
+     - 0.02
+     - 0.02
+     - 0.02
+   * - comparator trip points (mV)
+     - symmetric
+     - +-97.5
+     - +-83.4
+     - +-89.2
+     - +-89.2
+   * - ``loop_int.pm_deg`` (integrator before its offset resizing)
+     - 45 or more
+     - 66.3
+     - 61.0
+     - 64.8
+     - 63.6
+   * - ``loop_vtoi.pm_deg``, worst of codes 0, 32, 63
+     - 45 or more
+     - 66.8
+     - 59.6
+     - 62.1
+     - 64.9
+   * - ``loop_buffers.pm_deg``, worst
+     - 45 or more
+     - 72.6
+     - 71.2
+     - 73.2
+     - 71.2
+   * - ``offset_int.offset_mv``, no mismatch
+     - within 1.5
+     - -0.035
+     - -0.039
+     - -0.032
+     - -0.042
+   * - ``first_ramp.ipk_untrimmed_ma``
+     - 6.4 to 15.9
+     - 7.85
+     - 14.51
+     - 9.80
+     - 11.84
+   * - ``excite.ipk_ma`` (trim code)
+     - 9.5 to 10.5
+     - 9.63 (46)
+     - 10.10 (9)
+     - 9.97 (33)
+     - 10.00 (21)
+   * - ``excite`` ramp intercepts (ns)
+     - within 25
+     - 4.9, 3.7
+     - -4.9, -6.2
+     - -6.1, -8.2
+     - -1.2, -2.2
+   * - ``excite.vcm_pp_mv``, the whole period
+     - (see below)
+     - 8.2
+     - 9.9
+     - 10.2
+     - 10.0
+
+The preamp's pickup-bias loop had 94.9 to 96.0 degrees at the crossings before it joined
+``loop_buffers``. ss_hot_low trims to 9.63 mA, 0.13 mA inside the row, and ff_cold_low uses gain
+code 9, five codes from the end of the range.
+
+VCM swings by 8 to 10 mV over a whole period at every corner, crossed or not, and almost all of it
+is a transient of 50 to 100 ns at each valley and peak: the clamp's charge lifts VCM by 2.5 to
+3.5 mV as it closes, and the bridge's reversal pulls it down by 5 to 6 mV as it releases. Along the
+ramps VCM moves by 0.36 mV at typical (``excite.vcm_ramp_pp_mv``), which is what sets the ramps'
+slope and what the project row ``vcm_ramp`` holds to 1 mV.

@@ -225,18 +225,34 @@ foreach row $rows {
 
 # One track per net in each channel, in order of first use. VCM and the buffer's filtered
 # input go first with VSS beside them, away from the pickup and buffer output tracks, because
-# a few fF to those nets put the coil's common mode back on VCM.
+# a few fF to those nets put the coil's common mode back on VCM. The pickup pins sit one track
+# past the quiet nets and the preamp outputs go last. Side by side, OUTP put 13 fF on INP and
+# 21 fF on INN, which turned the sensor's common-mode ring at each ramp peak into 0.7 mV of
+# differential ring at the pins.
 set quiet {VCM VCMF VSS}
+set pickup {INP INN}
+set outputs {OUTP OUTN}
 proc quiet_first {nets} {
-    global quiet
+    global quiet pickup outputs
     set first {}
     foreach net $quiet {
         if {[lsearch -exact $nets $net] >= 0} {lappend first $net}
     }
+    set middle {}
+    set last {}
     foreach net $nets {
-        if {[lsearch -exact $quiet $net] < 0} {lappend first $net}
+        if {[lsearch -exact [concat $quiet $pickup] $net] >= 0} continue
+        if {[lsearch -exact $outputs $net] >= 0} {
+            lappend last $net
+        } else {
+            lappend middle $net
+        }
     }
-    return $first
+    set ordered [concat $first [lrange $middle 0 0]]
+    foreach net $pickup {
+        if {[lsearch -exact $nets $net] >= 0} {lappend ordered $net}
+    }
+    return [concat $ordered [lrange $middle 1 end] $last]
 }
 set channel_count [expr {[llength $rows] + 1}]
 set tracks {}
