@@ -29,7 +29,7 @@ Pins
    * - PICK_P, PICK_N
      - input
      - near 1.1 V
-     - pickup coil, biased to VCM inside the macro
+     - pickup coil, biased to VCM by the preamp's own buffer
    * - VREFP, VREFN
      - input
      - 1.40 V, 0.80 V
@@ -110,13 +110,44 @@ with CLK running.
 Curves
 ------
 
-Both plots come from the ``convert`` bench at the typical corner in the sign-off run, drawn by
-``make plots`` (``redvane/plots.py``). The first is the block run that feeds the model: one
-excitation period after trim, with the pickup pulses and CMP, from the schematic.
+Both plots are drawn by ``make plots`` (``redvane/plots.py``) from the run folder of ``make sweep``,
+``build/signoff/redvane.sim.convert/spec/convert/typical``: the ``convert`` bench at the typical
+corner with the fields -100, -50, 0, +50 and +100 uT. The readout core is extracted there and the
+rest is schematic. The first is the block run that feeds the model: one excitation period after
+trim, with the pickup pulses and CMP.
 
 .. image:: excitation_period.png
 
 The second is the model's code across the field range, from that block run's coil current and
-detection delays, with the whole circuit's first codes at -50 and +50 uT.
+detection delays, with the whole circuit's first codes at the five fields.
 
 .. image:: code_against_field.png
+
+Layout
+------
+
+The preamp, comparator and down level shifter are drawn by the Magic scripts in ``layout/`` from
+the kit's device generators (``make layout``). The pictures are drawn by ``make layout-png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Matching
+   * - ``rv_preamp``
+     - 161 x 238
+     - input pair as ABBA halves of 8 fingers with dummies, loads interdigitated, offset DAC's upper
+       bits split in halves
+   * - ``rv_comparator``
+     - 108 x 61
+     - diode and cross-coupled quad as common-centroid units, output mirror balanced
+   * - ``rv_lvldown``
+     - 19 x 22
+     - rise and fall paths drawn alike
+
+.. image:: rv_preamp_layout.png
+
+.. image:: rv_comparator_layout.png
+
+.. image:: rv_lvldown_layout.png

@@ -242,11 +242,12 @@ def convert(corner):
 
     (corner.folder / "codes.json").write_text(json.dumps({"codes": {f"{field:g}": code for field, code in codes.items()},
                                                           "delay_rise": rise, "delay_fall": fall}))
+    if 50.0 in codes:
+        say("code_pos", codes[50.0])
     if 50.0 in codes and -50.0 in codes:
         span = codes[50.0] - codes[-50.0]
         model_span = model.span(excitation, rise, fall)
         say("span_codes", span)
-        say("code_pos", codes[50.0])
         say("code_neg", codes[-50.0])
         say("model_span_codes", model_span)
         say("span_error_pct", 100 * abs(model_span - span) / abs(span))
