@@ -101,11 +101,12 @@ trim needs no settled period. Step 3 rides on step 2's run where both codes are 
 Results
 -------
 
-The table of results, with the run that made each figure, is in the README. Every figure is from
-the schematic; nothing is drawn or extracted yet. In short, at the typical corner after trim: peak
-coil current 9.95 mA, delay mismatch 0.024 ns, first code 23.53 us after EN, 5.72 mA from VDDA
-while converting, a span of 204 codes from -50 to +50 uT, and 3.04 uA in power-down at fast_hot
-with CLK running.
+The table of results, with the run that made each figure, is in the README. In short, from the
+whole CI run of 2026-12-20 (commit f55a169) at the typical corner after trim, with the readout core
+extracted and the rest schematic: peak coil current 10.00 mA, delay mismatch 0.074 ns (1.25 ns at
+worst over 32 mismatch runs at 0 and 70 C, 3.0 and 3.6 V), first code 23.53 us after EN, 5.84 mA
+from VDDA while converting, a span of 201 codes from -50 to +50 uT against 204 from the model, and
+3.05 uA in power-down at fast_hot with CLK running.
 
 Curves
 ------

@@ -31,6 +31,55 @@ V-to-I stuck at its low rail after enable
    the amplifier had 2.3 mV of drive. A gate-floor detector (a 1/40 replica of the output device with
    a 1 uA load) now pulls the first stage down near the rail.
 
+Coil spike at start
+   The V-to-I was enabled about 0.25 us before the bridge's steering conducted. With no drain
+   voltage on its output device its loop was open, so the gate climbed to 0.6 to 1.6 V, and when
+   the bridge lifted SINK by 2.4 V the gate was kicked up through the channel capacitance, giving 8
+   to 12 mA for about 40 ns. A hold node (2 pF charged to VDDA while disabled, discharged through
+   150 kohm only once EN and SINK are both high) now holds the first stage's output high through a
+   source follower until the bridge has lifted SINK, then lets it down with 0.3 us. Holding the gate
+   itself still spiked, because the first stage and the floor detector then drove its output to
+   the rail and the gate slewed at full current on release (7 mA), so the floor detector's replica
+   went from L = 2 to 8 um. What is left is about 1.2 mA for 4 ns as the steering closes onto SINK.
+   A start run of the excitation path alone (EN at 0.22 us, the first ramp at 1.22 us, schematic,
+   not part of CI) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, before
+        - tt
+        - ss, 3.0 V, 0 C
+        - ff, 3.6 V, 70 C
+      * - largest coil current in the start (mA)
+        - 12.4
+        - 1.20
+        - 1.09
+        - 1.32
+      * - largest after the bridge closes (mA)
+        - 3.86
+        - 1.06
+        - 0.95
+        - 1.04
+      * - VINT, VCM, VCMB, SINK settled by (us)
+        - 0.64, 0.63, 0.65, 0.70
+        - 0.64, 0.64, 0.67, 0.81
+        - 0.73, 0.71, 0.72, 0.86
+        - 0.56, 0.55, 0.66, 0.79
+
+Binary-bypass steps at the carries
+   With the first switch sizing the carries came out 8 to 14% of a step low at tt and ff. Each
+   bypass switch now scales with its segment (16 to 0.5 um), so a change of on-resistance with
+   corner, supply or temperature changes every step alike, and the segment lengths are fitted so
+   that what is left, from switches at different voltages along the string, is centred between ss
+   and ff. Steps are 1.52 to 1.81% over the three corners (``tests/test_vtoi_law.py``).
+
+V-to-I margin lowest at code 0
+   The feedback factor is 0.61 at code 0 against 0.36 at code 63, so the loop crosses over higher
+   there, at 13 MHz. With 0.2 pF feedforward capacitors code 0 had 52.8 degrees at fast_hot; with
+   0.43 pF it has 58.7 (``loop_vtoi``).
+
 Integrator offset of 2.9 mV
    With the clamp closed the integrator's offset had a sigma of 2.0 mV over 8 samples, 1.8 mV of it
    from the 2u/2u NMOS mirror and 1.0 mV from the 40u/1u input pair. The pair went to 300u/2u at
@@ -258,6 +307,27 @@ Logic as transistors is too slow for a whole active sequence
    the power-down current in a second run with the logic as kit-cell transistors, EN low and CLK
    running. EN low clears every flop but CODE and OVR without a clock, so the logic's state in
    power-down does not depend on when EN fell.
+
+CI time against its target
+   The target is 25 minutes on 8 cores and 150 CPU-minutes for a whole CI run. Three attempts are
+   recorded, each measured:
+
+   1. The first circuit: 72 minutes on 8 cores, and some 590 CPU-minutes from a profile, every
+      trimmed bench a 40 us run of the whole macro at about 12 s of CPU a microsecond.
+   2. The readout bench on the chain alone, the few-device gain trim, 20 ns steps on the ramps with
+      paced 5 ns steps across decisions, and conversions side by side: a schematic readout run
+      went from about 11 to 2 minutes of CPU, and a first-ramp run from 123 to 60 s once runs
+      without the logic started from their operating point.
+   3. The same with the readout core extracted and its preamp's outputs moved away from the
+      pickup pins, measured by the whole CI run of f55a169 in a clean clone: 40.6 minutes on 8
+      cores and 259 CPU-minutes. The drawn preamp's wiring keeps the steps short through the
+      sensor's common-mode ring, so an extracted readout run takes about 3.8 minutes of CPU, 132
+      for its 35 runs, and each conversion with the logic 12 to 13, because d_osc's clock puts an
+      analog breakpoint at every edge (a file-driven clock failed, see above).
+
+   ``ci_time`` stays in ``signoff/pending`` with these figures. What is left to try is a clock
+   source that schedules its edges without analog breakpoints, and a look at whether the sensor
+   model's common-mode resonance (Q near 22) is as sharp as a real sensor's.
 
 Crossed corners
 ---------------

@@ -176,8 +176,12 @@ or by planting the slip in a copy, and is closed by the change named or listed i
      - major
      - Each run spent 55 s of CPU in the first 0.45 us, and the V-to-I sent a coil current spike
        at start.
-     - The V-to-I's start was reworked (see the design notes).
-     - ``first_ramp`` and ``excite`` time points; the open row ``vtoi_startup`` if it stays.
+     - A hold node keeps the V-to-I's first stage off until the bridge has lifted SINK, and runs
+       without the logic start from their operating point. 1.2 mA for 4 ns is left as the steering
+       closes onto SINK.
+     - A start run of the excitation path (bias, level shifters, integrator, V-to-I and bridge into
+       the coil) at three corners, outside CI, whose figures are in the design notes; the
+       conversions with the logic start from EN; ``vtoi_startup`` in ``signoff/pending``.
    * - R3
      - major
      - The 64-tap gain trim held 374 of the V-to-I's 443 devices and 40% of every Newton iteration.

@@ -22,24 +22,5 @@ build/layout/rv_preamp.gds: layout/rv_preamp.tcl
 	@grep -q "^rv_preamp size" build/layout/rv_preamp.log || { tail -20 build/layout/rv_preamp.log; exit 1; }
 	$(PYTHON_EXE) -c "$$PREAMP_EXTBLOCK" $@
 
-# the kit's own colour table on white, 800 pixels wide
-define PREAMP_PICTURE
-import sys, klayout.lay as lay
-gds, lyp, png = sys.argv[1:4]
-view = lay.LayoutView()
-view.load_layout(gds, 0)
-view.load_layer_props(lyp)
-view.max_hier()
-box = view.active_cellview().cell.dbbox().enlarged(2, 2)
-view.zoom_box(box)
-view.set_config("background-color", "#ffffff")
-view.save_image(png, 800, int(800 * box.height() / box.width()))
-endef
-export PREAMP_PICTURE
-
-doc/rv_preamp_layout.png: build/layout/rv_preamp.gds
-	$(PYTHON_EXE) -c "$$PREAMP_PICTURE" $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
-
 layout: build/layout/rv_preamp.gds
-layout-png: doc/rv_preamp_layout.png
 .PHONY: layout layout-png

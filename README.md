@@ -24,79 +24,133 @@ Sensors", section 1.6).
 ```
 
 Every logic signal into the 3.3 V domain passes an `rv_lvlup` cell (17 in all), and `rv_bias`
-mirrors the host's IBIAS into each block.
+mirrors the host's IBIAS into each block. The readout core (`rv_preamp`, `rv_comparator`,
+`rv_lvldown`) is drawn in Magic and every bench simulates it extracted; the other blocks are
+schematics with estimated wire loads.
 
 ## Results
 
-All figures come from the schematic (leaf cells netlisted from xschem, analog top with estimated
-wire loads), simulated by `signoff run signoff/redvane.toml` in a clean clone, the run that CI makes.
-Nothing is drawn or extracted yet. Rows marked pending stand in `signoff/pending`.
+The figures below come from one whole CI run, `bash .ci/run` in a clean clone of commit f55a169
+with an empty HOME on the 8-core machine of 2026-12-20 (`signoff run` of each configuration in
+`signoff/`). The readout core is simulated as drawn and extracted, and the rest as schematics with
+estimated wire loads, which signoff labels "schematic" for the mixed netlist. A pm row prints one
+margin per operating point and every one is judged, so the table gives the worst of them. Rows
+marked pending stand in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| ipk_trimmed (mA) | 9.5 to 10.5 | 9.95 | 10.10 | 9.81 | excite | met |
-| ipk_trimmed_temperature (mA, typical die at 0 and 70 C) | 9.5 to 10.5 | 0 C: no figure, 70 C: 9.80 | | | excite | pending |
-| delay_mismatch (ns) | 5 or less | 0.024 | 0.082 | 0.002 | readout | met on the schematic, extraction pending |
-| delay_mismatch_mc (ns, 8 samples at 0 and 70 C, 3.0 and 3.6 V) | 5 or less | worst 1.61 over 27 runs, 5 runs stopped | | | readout | pending |
+| ipk_trimmed (mA) | 9.5 to 10.5 | 10.00 | 10.08 | 10.00 | excite | met |
+| ipk_trimmed_temperature (mA, typical die at 0 and 70 C) | 9.5 to 10.5 | 0 C: 10.08, 70 C: 9.86 | | | excite | met |
+| delay_mismatch (ns) | 5 or less | 0.074 | 0.185 | 0.036 | readout | met, readout core extracted |
+| delay_mismatch_mc (ns, 8 samples at 0 and 70 C, 3.0 and 3.6 V) | 5 or less | worst 1.25 of 32 runs | | | readout | met, readout core extracted |
 | first_code (us) | 30 or less | 23.53 | 23.53 | 23.53 | convert | met |
-| idle_current (uA) | 5 or less | | | 3.04 | idle | met |
-| active_current (mA) | 13 or less | 5.72 | | | convert | met |
-| span_typical (codes) | 190 to 210 | 204 | | | convert | met |
-| code_plus50 (codes) | 92 to 108 | 103 | 101 | 104 | convert | met |
-| model_span (%) | 3 or less | 0 | | | convert | met |
-| pm_integrator (deg) | 45 or more | 64.3 | 68.7 | 59.3 | loop_int | met |
-| pm_vtoi (deg, worst of 0.5, 5 and 10.5 mA) | 45 or more | 68.8 | 73.0 | 64.4 | loop_vtoi | met |
-| nonlinearity, code_noise | 0.5 %FS, 1 LSB | | | | model | not built |
-| logic_bench, logic_reset, route_violations, slack_slow, slack_fast | | | | | logic, flow | not built |
+| idle_current (uA) | 5 or less | | | 3.05 | idle | met |
+| active_current (mA) | 13 or less | 5.84 | | | convert | met |
+| span_typical (codes) | 190 to 210 | 201 | | | convert | met |
+| code_plus50 (codes) | 92 to 108 | 102 | 100 | 103 | convert | met |
+| model_span (%) | 3 or less | 1.49 | | | convert | met |
+| pm_integrator (deg) | 45 or more | 66.9 | 61.4 | 63.2 | loop_int | met |
+| pm_vtoi (deg, codes 0, 32 and 63 at 0.5, 5 and 10.5 mA) | 45 or more | 63.7 | 67.9 | 58.7 | loop_vtoi | met |
+| pm_buffers (deg, both VCM buffers) | 45 or more | 72.3 | 74.0 | 70.2 | loop_buffers | met |
+| rv_preamp, rv_comparator, rv_lvldown: delay_mismatch (ns), each alone | 5 or less | see below | | | pulse | met, extracted |
+| nonlinearity, code_noise | 0.5 %FS, 1 LSB | | | | model | not built, pending |
+| logic_bench, logic_reset, route_violations, slack_slow, slack_fast | | | | | logic, flow | not built, pending |
+
+The project's own rows, from the same run:
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| ipk_untrimmed (mA, first ramp at gain code 32) | 6.4 to 15.9 | 10.65 | 8.08 | 14.34 | first_ramp |
+| offset_integrator (mV, 8 samples) | within 1.5 | worst -0.94 | | | offset_int |
+| vcm_ramp (mV, VCM along the ramps) | 1 or less | 0.36 | 0.31 | 0.44 | excite |
+
+Each drawn cell has its own configuration, in which DRC, LVS and its share of the delay mismatch
+are judged on the extracted netlist:
+
+| Cell | typical | slow_cold | fast_hot | Size (um) |
+|---|---|---|---|---|
+| rv_preamp (ns) | 0.194 | 0.235 | 0.149 | 161 x 238 |
+| rv_comparator (ns) | 0.182 | 0.092 | 0.190 | 108 x 61 |
+| rv_lvldown (ns) | 0.017 | 0.025 | 0.011 | 19 x 22 |
 
 Other figures of the same run, for the review's cases:
 
 | Figure | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| trim codes TRIM_IPK / TRIM_VOS | 34 / 32 | 53 / 32 | 14 / 32 | excite |
-| ramp intercept, two halves (ns from the valley) | -17.3, -18.3 | -17.4, -20.4 | -14.9, -15.3 | excite |
-| CODE at -50 uT | -101 | -99 | -104 | convert |
-| span, whole circuit and model (codes) | 204, 204 | 200, 200 | 208, 208 | convert |
-| coil nodes within 0.5 us of EN falling after the first code (V) | 2.96 to 3.34 | 2.67 to 3.05 | 3.24 to 3.63 | convert |
-| coil current when EN falls at the first peak, untrimmed (mA) | | | 12.6 | idle |
-| coil nodes within 1 us of that (V) | | | 3.20 to 3.64 | idle |
+| trim codes TRIM_IPK (excite and convert) / TRIM_VOS (readout, convert) | 28 / 32, 34 | 46 / 32, 34 | 9 / 32, 34 | excite, readout, convert |
+| ramp intercept, two halves (ns from the valley) | -4.1, -5.0 | -0.4, -1.9 | -4.5, -4.5 | excite |
+| VCM peak-to-peak over the whole period, with the switches' kicks (mV) | 10.2 | 7.8 | 12.6 | excite |
+| coil nodes within 0.5 us of EN falling after the first code (V) | 3.03 to 3.34 | 2.71 to 3.05 | 3.34 to 3.63 | convert |
+| coil current when EN falls at the first peak, untrimmed (mA) | | | 14.2 | idle |
+| coil nodes within 1 us of that (V), and the decay to 0.1 mA (ns) | | | 3.18 to 3.64, 326 | idle |
+| EN_A falling after EN (ns) | | | 2.1 | idle |
 | VREFP, VREFN, IBIAS in power-down (nA) | | | 0.090, 0.070, 0.027 | idle |
-| VDDA, VDDD in power-down (uA) | | | 0.010, 3.03 | idle |
+| VDDA, VDDD in power-down (uA) | | | 0.008, 3.04 | idle |
 
-A whole-circuit conversion (26 us, the logic in d_cosim) takes about 10 minutes of CPU, most of it
-in the device models: the V-to-I's 64-tap trim holds half of the 900 devices, and every run keeps
-reltol at 1e-4. The one whole CI run made here took 72 minutes on 8 cores (52 of them in the
-sign-off's spec check), against an aim of 30, and its planted-fault run then timed out at fast_hot,
-so the excite bench now allows 45 minutes a run and a whole CI run can take up to about 95.
+The main job, `make sweep`, converted at five fields at the typical corner on 2026-12-20 (commit
+3cbec16, whose circuits and benches are those of f55a169; folder
+`build/signoff/redvane.sim.convert/spec/convert/typical`):
+
+| Field (uT) | -100 | -50 | 0 | +50 | +100 |
+|---|---|---|---|---|---|
+| CODE, whole circuit with the logic | -202 | -99 | +2 | +102 | +202 |
+
+That run's model, with the excitation and delays of its own block run, gives a span of 204 codes
+from -50 to +50 uT against the whole circuit's 201. At 0 uT the code is +2, one step of the
+dual-edge count.
+
+## Cost
+
+The whole CI run of f55a169 took 40.6 minutes on 8 cores (2436 s) and 258.6 CPU-minutes, as `.ci/run`
+printed. The
+CPU of the sign-off's simulations, summed from each run's log:
+
+| Bench | Runs in CI | CPU a run (min) | Where the time goes |
+|---|---|---|---|
+| readout | 35 | 3.8 (132 in all) | two runs of the chain: 17.4 us at two offset codes, then 7.4 us at the corner |
+| convert | 3 | 30 at typical, 19 elsewhere (68 in all) | trim, block run, then one or two whole-circuit conversions with the logic, 12 to 13 each |
+| excite | 5 | 3.9 | two 3.9 us trim runs and one 11.3 us period, all from the operating point |
+| first_ramp | 3, and 3 under the planted fault | 0.7 | one 3.9 us run |
+| idle | 1 | 3.6 | 4.7 us with the logic, then 0.3 us of power-down with the logic as kit cells |
+| loop_int, loop_vtoi, loop_buffers, offset_int | 3, 3, 3, 8 | under 1.5 | operating points and AC |
+
+A run's time points follow its events: about 50 a microsecond on the ramps, 200 across each 250 ns
+decision window, where a pacing source holds 5 ns steps, and 300 to 800 at each peak and valley,
+where the sensor's common mode rings at 84 MHz. A conversion with the logic takes about 750 a
+microsecond, because the clock's d_osc puts an analog breakpoint at every edge. The CI target of
+25 minutes and 150 CPU-minutes is not met, and `ci_time` stands in `signoff/pending` with these
+figures.
 
 ## Running it
 
-On a fresh machine of this kind (Debian with the kit in `/opt/pdk`, ngspice, xschem, Yosys,
-Icarus and `signoff` installed), from a clone of this repository:
+On a fresh machine of this kind (Debian with the kit in `/opt/pdk`, ngspice, xschem, Magic,
+KLayout, Yosys, Icarus and `signoff` installed), from a clone of this repository:
 
 | What | Command |
 |---|---|
-| Conversion sweep at the typical corner (the main job: trim, then the whole circuit with the logic at -100, -50, 0, +50 and +100 uT) | `make sweep` |
+| Conversion sweep at the typical corner (the main job: trim, then the whole circuit with the logic at -100, -50, 0, +50 and +100 uT, side by side) | `make sweep` |
 | Tests and the whole sign-off, as CI runs them | `bash .ci/run` |
 
-`make bench BENCH=readout CORNER=slow_cold` runs one bench at one corner, and `make test` runs the
-tests and the sign-off on a machine that already has the Python packages.
+`make bench BENCH=readout CORNER=slow_cold` runs one bench at one corner without its mismatch
+samples, `make layout` draws the readout core, and `make test` runs the tests and the sign-off on a
+machine that already has the Python packages.
 
 The sign-off tool `signoff` is required. It is installed on the machine, not in this repository,
 and the project writes no check that it makes. Its last line decides: only `SIGNOFF PASS` is signed
-off. Today it ends with `SIGNOFF OPEN`, because the items in `signoff/pending` are not met or not
-built yet.
+off. Today `signoff/redvane.toml` ends with `SIGNOFF OPEN`, because the items in `signoff/pending`
+are not met or not built yet, and the three cell configurations end with `SIGNOFF PASS`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic and symbol each, netlisted by `make netlist` |
-| `spice/` | the analog top `rv_analog.spice` and its estimated wire loads `rv_wires.spice` |
+| `layout/` | Magic scripts that draw the preamp, comparator and down level shifter, and their make rules |
+| `spice/` | the analog top `rv_analog.spice`, the readout chain `rv_readout.spice` and the estimated wire loads `rv_wires.spice` |
 | `rtl/` | the logic, `rv_ctrl.sv` |
 | `flow/` | synthesis to kit cells, and the converter that writes the logic as a SPICE netlist |
-| `benches/` | the sensor bench model, its check, and the loop-gain decks |
+| `benches/` | the sensor bench model and its check, the loop, offset, law, hysteresis and pulse decks |
 | `redvane/` | the bench rig, the trim procedure, the measurements and the model (Python) |
-| `signoff/` | `redvane.toml`, the locked `redvane.limits.toml`, and `pending` |
+| `signoff/` | `redvane.toml` and the cell configurations, the locked limits files, and `pending` |
 | `tests/` | pytest cases, test inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review and design notes, plots and layout pictures |
