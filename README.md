@@ -101,9 +101,8 @@ dual-edge count.
 
 ## Cost
 
-The whole CI run of f55a169 took 40.6 minutes on 8 cores (2436 s) and 258.6 CPU-minutes, as `.ci/run`
-printed. The
-CPU of the sign-off's simulations, summed from each run's log:
+The whole CI run of f55a169 took 40.6 minutes on 8 cores (2436 s) and 258.6 CPU-minutes, as
+`.ci/run` printed. The CPU of the sign-off's simulations, summed from each run's log:
 
 | Bench | Runs in CI | CPU a run (min) | Where the time goes |
 |---|---|---|---|
