@@ -95,8 +95,9 @@ over the 64 codes. The offset code moves the preamp's offset by 0.23 mV a code (
    at TRIM_VOS 40 on the next, so that only the offset code changes between the two readings. The
    offset code is where the secant of the mismatch crosses zero.
 
-The first ramp reads the same peak as the settled ramps within 0.1% (typical, schematic), so the
-trim needs no settled period. Step 3 rides on step 2's run where both codes are trimmed together.
+The first ramp reads the same peak as the period after it within 0.1% (9.995 against 10.002 mA in
+the ``excite`` bench at typical, whole CI run of f55a169, readout core extracted and the rest
+schematic), so the trim needs no settled period. Step 3 rides on step 2's run where both codes are trimmed together.
 
 Results
 -------

@@ -286,8 +286,8 @@ First ramp reads low
    references and VCM are still settling. A trim on the first ramp alone would set the wrong code.
    The trim took the die's step from the two first ramps and pulled a settled peak to 10 mA. With
    the V-to-I's clean start and runs that start from their operating point, the first ramp reads
-   9.959 mA against 9.970 mA over the period after it (``excite``, typical), so the trim reads two
-   first ramps alone.
+   9.995 mA against 10.002 mA over the period after it (``excite`` at typical, whole CI run of
+   f55a169), so the trim reads two first ramps alone.
 
 Clock from a file source
    A conversion with the logic in d_cosim takes some 670 time points a microsecond, because d_osc
