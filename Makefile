@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 VENV := build/venv/bin/python
 VENV_STAMP := build/venv/.installed
 
-.PHONY: all netlist rtl bench test sweep plots clean
+.PHONY: all netlist rtl bench test sweep records plots clean
 
 all: $(VENV_STAMP) netlist rtl layout
 
@@ -59,10 +59,21 @@ bench: all
 SWEEP_FIELDS ?= -100 -50 0 50 100
 sweep: all
 	REDVANE_FIELDS="$(SWEEP_FIELDS)" signoff sim $(CONFIG) convert --corner typical
+	$(VENV) -m redvane.bench table build/signoff/redvane.sim.convert/spec/convert/typical
 
-# the datasheet's curves, from the sweep's run folder
+# Long records on the model: the model bench at the typical corner at 0, 27 and 70 C, then the model
+# at 1 uT steps, out to +-760 uT with OVR, and at each temperature
+records: all
+	signoff sim $(CONFIG) model --corner typical --samples 0 --at temp=0,27,70
+	$(VENV) -m redvane.records build/signoff/redvane.sim.model | tee build/records.txt
+
+# The datasheet's curves and electrical tables, from a whole sign-off run (make test) and make sweep.
+# RUN_LABEL names that run in the plots and tables.
 plots:
-	$(VENV) -m redvane.plots
+	@test -n "$(RUN_LABEL)" || { echo 'name the sign-off run: make plots RUN_LABEL="..."'; exit 1; }
+	RUN_LABEL="$(RUN_LABEL)" $(VENV) -m redvane.plots build/signoff/redvane build/signoff/redvane.sim.convert
+	$(VENV) -m redvane.tables build/signoff "$(RUN_LABEL)" >build/electrical.rst
+	mv build/electrical.rst doc/electrical.rst
 
 # the tests and the whole sign-off
 test: all
@@ -72,3 +83,17 @@ test: all
 
 clean:
 	rm -rf build
+
+# the logic's self-checking bench and reset test in Icarus, run in build/logic
+.PHONY: logic
+logic: $(VENV_STAMP)
+	@mkdir -p build/logic
+	$(VENV) -m redvane.logic build/logic
+
+# the logic through the stock OpenROAD flow, in build/flow: its figures, and the placed cells as SPICE for the benches
+.PHONY: flow
+all: flow
+flow: build/flow/rv_ctrl.spice
+
+build/flow/rv_ctrl.spice: rtl/rv_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
+	bash flow/run.sh build/flow

@@ -180,6 +180,14 @@ Resets low at time zero
    A reset that is low from time zero gives Icarus no edge, so flops stay unknown, and d_cosim passes
    an input only when it changes. Benches give EN and RST_N a falling edge before the first clock.
 
+Outputs unknown with a reset held from time zero
+   The reset test holds every input from time zero with no edge. The flops' clears were a continuous
+   assignment (EN and RST_N) and the RST_N pin itself, whose first values reached the flops before
+   they waited on them, so all eight outputs stayed unknown in four of the five variants
+   (reset_unknowns = 64, RTL in Icarus; the synthesised netlist gave 0 through the kit's UDPs). The
+   clears are now always_comb copies of the pins, which run once after every process has started,
+   and the test gives 0.
+
 Two edges for one in the bridge
    An adc_bridge with in_low below in_high sends each edge through X, and Verilog counts 0, X, 1 as
    two rising edges. Both thresholds are VDDD/2.
@@ -300,6 +308,13 @@ Clock from a file source
 Latch nodes of the up level shifter
    The cross-coupled nodes of ``rv_lvlup`` had no linear capacitance in the schematic, the case that
    stopped the comparator's runs. Each now carries 2 fF of estimated wiring.
+
+Excitation-path bench loaded VCM
+   The model's excitation-path bench first ended the pickup on VCM through 1 kohm a side. The
+   pickup's common-mode current then moved the integrator's reference, and the untrimmed first ramp
+   at code 32 peaked at 10.17 mA against 10.65 mA on the whole rig (typical, excitation path as
+   schematic), so the two trimmed to codes 31 and 28. The pickup now ends on a 1.1 V source of its
+   own through 1 kohm a side, as the preamp's buffered input bias loads it, and both trim to 28.
 
 Logic as transistors is too slow for a whole active sequence
    The synthesised logic has 327 kit cells, and 600 ns of it active cost 15 to 25 minutes of CPU.

@@ -25,14 +25,14 @@ Findings of the first review
        of VDDD at fast_hot, over the 5 uA limit, and decap fill adds gate leakage.
      - CLK reaches the flops only through the kit's latch-based clock gate enabled by the raw EN, and
        EN resets every flop but CODE and OVR asynchronously. Fill uses plain filler cells.
-     - ``idle`` (``idle_current``) with CLK running and the logic as kit cells. The flow's fill cells
-       are not built yet.
+     - ``idle`` (``idle_current``) with CLK running and the flow's routed netlist as kit-cell
+       transistors, plain fillers included (``flow`` places no decap).
    * - 2
      - major
      - The host drops EN and stops CLK in the same cycle, and EN_A stays high.
      - EN clears the synchroniser asynchronously, so EN_A falls without a clock edge.
-     - ``tests/test_ctrl.py`` (EN low with CLK stopped), ``idle`` prints the EN_A fall time. The
-       logic bench of the specification is not built yet.
+     - ``tests/test_ctrl.py`` (EN low with CLK stopped), ``idle`` prints the EN_A fall time, and the
+       ``logic`` bench drops EN while CLK is stopped.
    * - 3
      - major
      - A host drops EN at a positive peak with 10 mA in the 2 uH coil, the bridge opens and the coil
@@ -45,7 +45,7 @@ Findings of the first review
      - minor
      - At -700 uT the core never switches and the preset comparator reads full scale positive.
      - A window with fewer than four CMP transitions sets OVR.
-     - ``tests/test_ctrl.py`` (CMP stuck high and stuck low). The logic bench is not built yet.
+     - ``tests/test_ctrl.py`` (CMP stuck high and stuck low); the ``logic`` bench's over-range cases.
    * - 5
      - minor
      - In power-down the reference pins drive 3.2 uA through the integrator's resistors.
@@ -258,10 +258,20 @@ or by planting the slip in a copy, and is closed by the change named or listed i
      - ``idle`` prints ``en_a_fall_ns``, the datasheet names the folder of every plot, and the RTL and
        datasheet were corrected. ``en_clear_hold`` covers EN falling just before and just after the
        clock edge.
-     - ``idle``; ``signoff/pending`` (``en_clear_hold``).
+     - ``idle``; ``en_hold`` (``en_clear_hold``).
    * - R16
      - minor
      - The leaf schematics held islands of net labels, so matched pairs could not be seen.
      - Every leaf schematic was redrawn with its matched groups wired, and the netlists compared
        before and after.
      - ``make netlist``.
+   * - R17
+     - major
+     - ``model_span`` of 0% showed only that the logic's count agrees with the model's quantizer,
+       because the model took the coil current and the delays from a whole-macro run at 0 uT, so
+       the analog error of any block moved both sides alike.
+     - The model takes the coil current from the excitation path alone, the delays and pulse slopes
+       from the readout chain alone on sensor pulses, and the noise from ``.noise`` of the chain,
+       each at the corner and trimmed as in production. The whole circuit is compared with that.
+     - ``model`` (``nonlinearity``, ``code_noise``) at every corner; ``convert`` (``model_span``) at
+       typical; ``tests/test_model.py``.

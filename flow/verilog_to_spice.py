@@ -32,6 +32,7 @@ def cell_pins(path):
 
 
 def strip_comments(text):
+    text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     return re.sub(r"//[^\n]*", " ", text)
 
@@ -125,6 +126,13 @@ class Netlist:
         return bits
 
 
+def reorder_ports(netlist, reference):
+    """Give netlist the port order of reference, a netlist of the same module."""
+    if sorted(reference.header) != sorted(netlist.header):
+        raise ValueError(f"ports {netlist.header} are not those of the reference {reference.header}")
+    netlist.header = list(reference.header)
+
+
 def convert(netlist, pins):
     ports = netlist.port_bits()
     port_names = {bit: name for bit, name in ports}
@@ -186,9 +194,13 @@ def main():
     parser.add_argument("verilog")
     parser.add_argument("spice")
     parser.add_argument("--cells", default=str(CELL_SPICE))
+    parser.add_argument("--ports-from", help="a netlist of the same module whose port order the subcircuit takes")
     arguments = parser.parse_args()
     try:
-        text = convert(Netlist(Path(arguments.verilog).read_text()), cell_pins(arguments.cells))
+        netlist = Netlist(Path(arguments.verilog).read_text())
+        if arguments.ports_from:
+            reorder_ports(netlist, Netlist(Path(arguments.ports_from).read_text()))
+        text = convert(netlist, cell_pins(arguments.cells))
     except ValueError as error:
         sys.exit(f"verilog_to_spice: {error}")
     Path(arguments.spice).write_text(text)

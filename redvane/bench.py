@@ -9,6 +9,8 @@ import concurrent.futures
 import json
 import multiprocessing
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -45,7 +47,7 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def open_die(corner, logic=False, readout=False, halves=5, hext=0.0, log_name="ngspice.log"):
+def open_die(corner, logic=False, readout=False, halves=5, hext=0.0, log_name="ngspice.log", excitation=False):
     # d_cosim lowers the case of its path, so the module is linked into the run folder
     os.chdir(corner.folder)
     if logic:
@@ -56,15 +58,21 @@ def open_die(corner, logic=False, readout=False, halves=5, hext=0.0, log_name="n
         link.unlink(missing_ok=True)
         link.symlink_to(module)
     if readout:
-        text = rig.readout_deck(corner.header, corner.netlist, halves=halves)
+        text, name, probes = rig.readout_deck(corner.header, corner.netlist, halves=halves), "readout.sp", trimming.READOUT_PROBES
+    elif excitation:
+        text, name, probes = rig.excitation_deck(corner.header, corner.netlist, halves=halves), "excitation.sp", trimming.EXCITATION_PROBES
     else:
-        text = rig.deck(corner.header, corner.netlist, halves=halves, logic=logic, hext=hext)
-    (corner.folder / ("readout.sp" if readout else "rig.sp")).write_text(text)
+        text, name, probes = rig.deck(corner.header, corner.netlist, halves=halves, logic=logic, hext=hext), "rig.sp", trimming.WHOLE_PROBES
+    (corner.folder / name).write_text(text)
+    return trimming.Die(new_session(corner, log_name), text, probes)
+
+
+def new_session(corner, log_name):
     session = Session(log=corner.folder / log_name)
     for path in sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")):
         session.command(f"osdi {path}")
     session.command("set num_threads=1")
-    return trimming.Die(session, text, trimming.READOUT_PROBES if readout else trimming.WHOLE_PROBES)
+    return session
 
 
 def trimmed(corner):
@@ -136,18 +144,147 @@ def delays(wave, vddd, negative_half=1, positive_half=2):
     return rise, fall
 
 
-def readout(corner):
+def trimmed_chain(corner, log_name="ngspice.log"):
     """The readout chain alone: offset trim at 3.3 V and 27 C, then pulses of both polarities at the corner."""
-    die = open_die(corner, readout=True)
+    die = open_die(corner, readout=True, log_name=log_name)
     result = trimming.trim_vos(die, vddd=1.2, log=lambda line: print(line, flush=True))
-    say("trim_vos", result.vos_code)
     rig.set_vos(die, trimming.MIDDLE, result.vos_code, first_at=seq.half_start(0) - trimming.READOUT_FINGERPRINT_LEAD / 2)
     wave = die.run(seq.half_start(1) + seq.PULSE_END, corner.vdd, corner.vddd, corner.temp)
-    check_fingerprint(result, trimming.preamp_fingerprint(wave))
+    fingerprint = trimming.preamp_fingerprint(wave)
+    if abs(fingerprint - result.fingerprint_mv) > FINGERPRINT_TOLERANCE_MV:
+        raise SimulationError(f"the chain's fingerprint moved from {result.fingerprint_mv:.3f} mV in the trim to "
+                              f"{fingerprint:.3f} mV, so the measuring run is not the trimmed die")
     rise, fall = delays(wave, corner.vddd, negative_half=0, positive_half=1)
+    return die, result, wave, rise, fall
+
+
+def readout(corner):
+    _, result, wave, rise, fall = trimmed_chain(corner)
+    say("trim_vos", result.vos_code)
+    say("fingerprint_trim_mv", result.fingerprint_mv)
+    say("fingerprint_mv", trimming.preamp_fingerprint(wave))
     say("delay_rise_ns", 1e9 * rise)
     say("delay_fall_ns", 1e9 * fall)
     say("mismatch_ns", 1e9 * abs(rise - fall))
+
+
+# Block runs for the model. Each runs in a child process of its own, since libngspice is one per process.
+
+# the record runs past the end of the first window
+EXCITATION_STOP = seq.half_peak(4) + 0.2e-6
+# .noise integrates the chain's output noise over this band
+NOISE_BAND = (1e3, 1e9)
+
+
+def excitation_block(corner):
+    """The excitation path at the corner with its own trimmed gain code, from enable to past the first window."""
+    die = open_die(corner, excitation=True, log_name="excitation.log")
+    result = trimming.trim_ipk(die, vddd=1.2, log=lambda line: print(f"excitation path {line}", flush=True))
+    rig.set_codes(die, result.ipk_code, trimming.MIDDLE)
+    wave = die.run(EXCITATION_STOP, corner.vdd, corner.vddd, corner.temp)
+    if abs(integrator_fingerprint(wave) - result.fingerprint_mv) > FINGERPRINT_TOLERANCE_MV:
+        raise SimulationError("the excitation path's fingerprint moved between its trim and its record")
+    return {"ipk_code": result.ipk_code, "time": wave["time"], "coil_ma": wave["coil_ma"], "vcm": wave["vcm"]}
+
+
+def chain_block(corner, noise=True):
+    """The readout chain at the corner: detection delays and output slopes from its pulses, and its
+    output noise from .noise with the trimmed offset code."""
+    die, result, wave, rise, fall = trimmed_chain(corner, log_name="chain.log")
+    output = wave["pre_p"] - wave["pre_n"]
+    edges = {}
+    for half, polarity in ((0, -1), (1, +1)):
+        start, stop = seq.pulse_window(half)
+        peak, _ = measure.pulse_peak(wave["time"], wave["pick"], start, stop, polarity)
+        edges[polarity] = peak + (rise if polarity > 0 else fall)
+    block = {"vos_code": result.vos_code, "delay_rise": rise, "delay_fall": fall,
+             "slope_rise": measure.slope_at(wave["time"], output, edges[+1]),
+             "slope_fall": measure.slope_at(wave["time"], output, edges[-1])}
+    keep = wave["time"] >= seq.half_start(0)
+    block.update({name: wave[name][keep] for name in ("time", "pick", "cmp")})
+    block["output"] = output[keep]
+    if noise:
+        block.update(chain_noise(corner, die.session, result.vos_code))
+    return block
+
+
+def chain_noise(corner, session, vos_code):
+    """Output noise of the chain, from the pickup's EMF to the preamp's differential output, which the
+    comparator decides on. The comparator and level shifter sit in one latched state at the operating
+    point, so their small-signal noise means nothing there and is left out."""
+    text = rig.noise_deck(corner.header, corner.netlist)
+    (corner.folder / "noise.sp").write_text(text)
+    session.command("remcirc")
+    session.load(text)
+    session.command(f"alterparam vdd={corner.vdd}")
+    session.command(f"alterparam vddd={corner.vddd}")
+    for bit, value in enumerate(rig.bits(vos_code)):
+        for prefix in ("voss", "vosa", "vosb"):
+            session.command(f"alterparam {prefix}{bit}={value}")
+    session.command("reset")
+    session.command(f"option temp={corner.temp}")
+    low, high = NOISE_BAND
+    session.run(f"noise v(xread.pre_p,xread.pre_n) vemf dec 20 {low:g} {high:g}")
+    # the analysis leaves its totals in the current plot and its spectra in the one before
+    totals = session.lib.ngSpice_CurPlot().decode()
+    match = re.fullmatch(r"noise(\d+)", totals)
+    if not match:
+        raise SimulationError(f".noise left the plot {totals!r}, not its totals")
+    spectra = f"noise{int(match.group(1)) - 1}"
+    onoise = float(session.vector(f"{totals}.onoise_total")[0])
+    inoise = float(session.vector(f"{totals}.inoise_total")[0])
+    frequency = session.vector(f"{spectra}.frequency")
+    density = session.vector(f"{spectra}.onoise_spectrum")
+    return {"noise_out_v": onoise, "noise_in_v": inoise, "noise_frequency": frequency, "noise_density": density}
+
+
+def block_parameters(corner, noise=True):
+    """Both block runs side by side, and the model's parameters from them."""
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+        jobs = (pool.submit(excitation_block, corner), pool.submit(chain_block, corner, noise))
+        excitation, chain = (job.result() for job in jobs)
+    return model_parameters(excitation, chain), excitation, chain
+
+
+def model_parameters(excitation, chain):
+    return model.Parameters(excitation["time"], excitation["coil_ma"], chain["delay_rise"], chain["delay_fall"],
+                            chain.get("noise_out_v", float("nan")), chain["slope_rise"], chain["slope_fall"])
+
+
+def save_blocks(folder, excitation, chain):
+    arrays = {f"excitation_{name}": numpy.asarray(value) for name, value in excitation.items()}
+    arrays.update({f"chain_{name}": numpy.asarray(value) for name, value in chain.items()})
+    numpy.savez_compressed(folder / "blocks.npz", **arrays)
+
+
+MODEL_FIELDS = (-100.0, -50.0, 0.0, 50.0, 100.0)
+
+
+def model_bench(corner):
+    """The model's parameters from the block runs at the corner, then its sweep over +-100 uT."""
+    parameters, excitation, chain = block_parameters(corner, noise=True)
+    save_blocks(corner.folder, excitation, chain)
+    say("trim_ipk", excitation["ipk_code"])
+    say("trim_vos", chain["vos_code"])
+    settled = parameters.settled()
+    say("ipk_ma", float(numpy.max(numpy.abs(settled.current_ma))))
+    say("delay_rise_ns", 1e9 * parameters.delay_rise)
+    say("delay_fall_ns", 1e9 * parameters.delay_fall)
+    say("slope_rise_mv_per_ns", 1e-6 * parameters.slope_rise)
+    say("slope_fall_mv_per_ns", 1e-6 * parameters.slope_fall)
+    print("noise: an estimate from .noise, since ngspice has no periodic noise analysis", flush=True)
+    say("noise_out_uv", 1e6 * parameters.noise_v_rms)
+    say("noise_in_uv", 1e6 * chain["noise_in_v"])
+    say("nl_pct_fs", parameters.nonlinearity())
+    say("noise_lsb_rms", parameters.noise())
+    for field in MODEL_FIELDS:
+        say(f"model_code_{field_label(field)}", parameters.code(field))
+    say("model_span_codes", parameters.span())
+
+
+def field_label(field):
+    return f"{field:+g}".replace("+", "p").replace("-", "m").replace(".", "_")
 
 
 def read_code(wave, at, vddd):
@@ -208,30 +345,26 @@ def convert(corner):
     # The span rows stand at typical alone, so the other corners convert at +50 uT only.
     default = "50 -50" if os.environ.get("SIGNOFF_CORNER") == "typical" else "50"
     fields = [float(word) for word in os.environ.get("REDVANE_FIELDS", default).split()]
+    with_model = 50.0 in fields and -50.0 in fields
     die, result = trimmed(corner)
 
-    # block run for the model: the chain at the corner, bench-driven
-    wave = die.run(seq.half_start(2) + 0.05e-6, corner.vdd, corner.vddd, corner.temp)
-    check_fingerprint(result, integrator_fingerprint(wave))
-    rise, fall = delays(wave, corner.vddd, negative_half=0, positive_half=1)
-    excitation = model.Excitation.from_waveform(wave["time"], wave["coil_ma"], seq.half_start(0), seq.half_start(1))
-    say("model_delay_rise_ns", 1e9 * rise)
-    say("model_delay_fall_ns", 1e9 * fall)
-    keep = (wave["time"] >= seq.half_start(0)) & (wave["time"] <= seq.half_start(2))
-    numpy.savez_compressed(corner.folder / "block_run.npz", **{name: wave[name][keep] for name in ("time", "coil_ma", "pick", "cmp")})
-
-    # whole circuit with the logic, the fields side by side; EN drops after the first code at the first field
+    # whole circuit with the logic, the fields side by side, and the model's block runs beside them;
+    # EN drops after the first code at the first field
     enfalls = [seq.first_valid() + 20e-9 if index == 0 else 1.0 for index in range(len(fields))]
     context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(fields), mp_context=context) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(fields) + 2, mp_context=context) as pool:
         jobs = [pool.submit(_conversion_summary, corner, (result.ipk_code, result.vos_code), field, enfall)
                 for field, enfall in zip(fields, enfalls)]
+        if with_model:
+            blocks = (pool.submit(excitation_block, corner), pool.submit(chain_block, corner, False))
         summaries = [job.result() for job in jobs]
+        if with_model:
+            excitation, chain = (job.result() for job in blocks)
     codes = {}
     for index, (field, summary) in enumerate(zip(fields, summaries)):
         check_fingerprint(result, summary["fingerprint"])
         codes[field] = summary["code"]
-        label = f"{field:+g}".replace("+", "p").replace("-", "m").replace(".", "_")
+        label = field_label(field)
         say(f"code_{label}", codes[field])
         say(f"ovr_{label}", summary["ovr"])
         if index == 0:
@@ -239,18 +372,48 @@ def convert(corner):
             for name in ("iactive_ma", "exc_p_max_after_en_v", "exc_p_min_after_en_v", "exc_n_max_after_en_v",
                          "exc_n_min_after_en_v", "coil_at_en_fall_ma"):
                 say(name, summary[name])
-
-    (corner.folder / "codes.json").write_text(json.dumps({"codes": {f"{field:g}": code for field, code in codes.items()},
-                                                          "delay_rise": rise, "delay_fall": fall}))
     if 50.0 in codes:
         say("code_pos", codes[50.0])
-    if 50.0 in codes and -50.0 in codes:
-        span = codes[50.0] - codes[-50.0]
-        model_span = model.span(excitation, rise, fall)
-        say("span_codes", span)
-        say("code_neg", codes[-50.0])
-        say("model_span_codes", model_span)
-        say("span_error_pct", 100 * abs(model_span - span) / abs(span))
+    if not with_model:
+        (corner.folder / "codes.json").write_text(json.dumps({"codes": {f"{field:g}": code for field, code in codes.items()}}))
+        return
+
+    # the model with the block runs' parameters against the whole circuit
+    parameters = model_parameters(excitation, chain)
+    save_blocks(corner.folder, excitation, chain)
+    model_codes = {field: parameters.code(field) for field in fields}
+    say("model_trim_ipk", excitation["ipk_code"])
+    say("model_trim_vos", chain["vos_code"])
+    say("model_delay_rise_ns", 1e9 * parameters.delay_rise)
+    say("model_delay_fall_ns", 1e9 * parameters.delay_fall)
+    span = codes[50.0] - codes[-50.0]
+    model_span = model_codes[50.0] - model_codes[-50.0]
+    say("span_codes", span)
+    say("code_neg", codes[-50.0])
+    say("model_span_codes", model_span)
+    say("span_error_pct", 100 * abs(model_span - span) / abs(span))
+    (corner.folder / "codes.json").write_text(json.dumps({
+        "codes": {f"{field:g}": code for field, code in codes.items()},
+        "model": {f"{field:g}": code for field, code in model_codes.items()},
+        "delay_rise": parameters.delay_rise, "delay_fall": parameters.delay_fall, "run": f"commit {commit()}"}))
+    print(code_table(fields, codes, model_codes, corner.folder), flush=True)
+
+
+def code_table(fields, codes, model_codes, folder, run=None):
+    """Code against field, transistors and model side by side, and the run they came from."""
+    lines = ["", "field (uT)   CODE (transistors)   CODE (model)"]
+    lines += [f"{field:10g}   {codes[field]:18d}   {model_codes[field]:12d}" for field in fields]
+    lines.append(f"run: {folder}, {run or 'commit ' + commit()}")
+    return "\n".join(lines)
+
+
+def commit():
+    try:
+        described = subprocess.run(["git", "-C", str(rig.ROOT), "describe", "--always", "--dirty"],
+                                   capture_output=True, text=True, check=True)
+        return described.stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git)"
 
 
 def idle(corner):
@@ -304,12 +467,32 @@ def idle(corner):
 IDLE_START = 101e-9
 IDLE_STOP = 301e-9
 
-BENCHES = {"excite": excite, "first_ramp": first_ramp, "readout": readout, "convert": convert, "idle": idle}
+BENCHES = {"excite": excite, "first_ramp": first_ramp, "readout": readout, "convert": convert, "idle": idle,
+           "model": model_bench}
+
+
+def print_table(folder):
+    """The code table of a convert run, from its codes.json."""
+    path = Path(folder) / "codes.json"
+    if not path.exists():
+        print(f"Error: {path} is missing", file=sys.stderr)
+        return 1
+    results = json.loads(path.read_text())
+    if "model" not in results:
+        print(f"Error: {path} holds no model codes: the run converted at +50 uT alone", file=sys.stderr)
+        return 1
+    fields = [float(field) for field in results["codes"]]
+    codes = {float(field): code for field, code in results["codes"].items()}
+    model_codes = {float(field): code for field, code in results["model"].items()}
+    print(code_table(fields, codes, model_codes, Path(folder).resolve(), results.get("run", "commit unknown")))
+    return 0
 
 
 def main(argv=sys.argv[1:]):
+    if len(argv) == 2 and argv[0] == "table":
+        return print_table(argv[1])
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m redvane.bench {'|'.join(BENCHES)}", file=sys.stderr)
+        print(f"usage: python3 -m redvane.bench {'|'.join(BENCHES)}, or table FOLDER", file=sys.stderr)
         return 2
     corner = Corner()
     try:

@@ -97,6 +97,14 @@ def edge_delay(pick_time, pick, cmp_time, cmp, level, start, stop, polarity):
     return float(edge - peak_time)
 
 
+def slope_at(time, values, at, span=5e-9):
+    """Least-squares slope of a waveform over at +- span."""
+    part_time, part = window(time, values, at - span, at + span)
+    if len(part_time) < 3:
+        raise MeasurementError(f"too few samples round {at:g} s for a slope")
+    return float(np.polyfit(part_time - at, part, 1)[0])
+
+
 def ramp_intercept(time, current, start, stop, low=0.2, high=0.6):
     """Zero crossing of the straight line fitted to |current| between low and high of its peak in the window,
     relative to start (the valley).

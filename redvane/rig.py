@@ -14,6 +14,8 @@ from . import sequence as seq
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+# the logic as the OpenROAD flow placed it, fillers included (make flow)
+LOGIC_NETLIST = ROOT / "build/flow/rv_ctrl.spice"
 SUPPLIES = [
     "* the host's supplies: bond wire and board, with decoupling at the pins",
     "vdda vdda_host 0 {vdd}",
@@ -31,6 +33,20 @@ SUPPLIES = [
     "vrefn refn_src 0 0.8",
     "rrefn refn_src vrefn 1k",
     "crefn_host vrefn 0 100n",
+]
+# the host for the block benches: enabled from the start, its bias on with EN
+HOST_ENABLED = [
+    "* supplies and host references",
+    *SUPPLIES,
+    "ven_host en_host 0 {vddd}",
+    "bibias vdda ibias i = 10u * v(en_host) / vddd",
+    "rbias ibias 0 10meg",
+]
+VCM_DIVIDER = [
+    "* VCM as the integrator's rppd divider gives it",
+    "rvcm_p vrefp vcm 100k",
+    "rvcm_n vcm vrefn 100k",
+    "cvcm vcm 0 30f",
 ]
 CONTROLS = ("en_a", "refsel", "clamp", "dir", "preset")
 CODE_BITS = 6
@@ -53,21 +69,25 @@ def _pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def control_steps(halves):
+def control_steps(halves, negative_first=True):
     """The bench's own control waveforms for a start and the given number of half-periods.
 
     They follow the logic's sequence but for two things: the coil current goes negative first, and
     the preset lets go at the first valley, so halves 0 and 1 already hold a falling and a rising
-    decision and a settled period. No figure of these runs depends on the order.
+    decision and a settled period. No figure of these runs depends on the order. The excitation
+    path's block run for the model takes the logic's order instead (negative_first=False).
     """
+    def level(k):
+        return 1 if (seq.direction(k) > 0) != negative_first else 0
+
     clamp = [(0, 1), (seq.half_start(0), 0)]
     refsel = [(0, 0)]
-    direction = [(0, 0)]
+    direction = [(0, level(0))]
     for k in range(halves):
         refsel += [(seq.half_start(k), 1), (seq.half_peak(k), 0)]
         if k:
             clamp += [(seq.half_start(k) - seq.CLOCK, 1), (seq.half_start(k), 0)]
-            direction += [(seq.half_start(k), 0 if seq.direction(k) > 0 else 1)]
+            direction += [(seq.half_start(k), level(k))]
     return {
         "en_a": [(0, 0), (seq.EN_A_RISE, 1)],
         "refsel": refsel,
@@ -185,7 +205,8 @@ def logic_lines():
 
 
 def idle_deck(header, netlist):
-    """Power-down with the logic as kit-cell transistors: EN low, CLK running, trim codes at 32.
+    """Power-down with the logic as the flow placed it, in kit-cell transistors: EN low, CLK running, trim
+    codes at 32.
 
     EN low clears every flop but CODE and OVR asynchronously, so the logic's state in power-down does not
     depend on where EN fell. RST_N clears CODE and OVR at the start, so the operating point holds no
@@ -196,7 +217,7 @@ def idle_deck(header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{KIT_CELLS}"',
-        f'.include "{ROOT}/build/rtl/rv_ctrl.spice"',
+        f'.include "{LOGIC_NETLIST}"',
         f'.include "{ROOT}/spice/rv_analog.spice"',
         f'.include "{ROOT}/benches/rv_sensor.spice"',
         *SUPPLIES,
@@ -314,16 +335,9 @@ def readout_deck(header, netlist, halves=5, peak_ma=10.0):
         ".options rshunt=1e12",
         VOS_PARAMS,
         "",
-        "* supplies and host references",
-        *SUPPLIES,
-        "ven_host en_host 0 {vddd}",
-        "bibias vdda ibias i = 10u * v(en_host) / vddd",
-        "rbias ibias 0 10meg",
+        *HOST_ENABLED,
         "",
-        "* VCM as the integrator's rppd divider gives it",
-        "rvcm_p vrefp vcm 100k",
-        "rvcm_n vcm vrefn 100k",
-        "cvcm vcm 0 30f",
+        *VCM_DIVIDER,
         "",
         "* excitation: the trimmed triangle through the real bridge",
         f"isink sink 0 {sink_current(halves, peak_ma)}",
@@ -366,6 +380,115 @@ def readout_deck(header, netlist, halves=5, peak_ma=10.0):
         "vclk_load clk_load 0 0",
         *pacer(pulse_times(halves, 0.0, peak_ma, negative_first=True)),
         ".save v(cmp) v(pick_p) v(pick_n) i(vcoil) v(xread.pre_p) v(xread.pre_n) v(vcm)",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def excitation_deck(header, netlist, halves=5):
+    """The excitation path alone (bias, integrator, V-to-I and bridge into the sensor) for the model's
+    coil current, in the logic's order, positive first.
+
+    The pickup is loaded as the preamp's input bias loads it, and the readout chain's bias outputs by
+    the diodes of its mirrors, so the bias block carries its real currents.
+    """
+    lines = [
+        "* redvane excitation path bench",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{KIT_CELLS}"',
+        f'.include "{ROOT}/benches/rv_sensor.spice"',
+        ".options rshunt=1e12",
+        ".param " + " ".join(f"ipk{b}=0" for b in range(CODE_BITS)),
+        VOS_PARAMS,
+        "",
+        *HOST_ENABLED,
+        "",
+        "* sensor, with an ammeter in the excitation lead; the pickup into the preamp's input bias",
+        "xsensor exc_p_sensor exc_n pick_p pick_n rv_sensor hext=0",
+        "vcoil exc_p exc_p_sensor 0",
+        "* the preamp's input bias: 1 kohm each to its own buffered copy of VCM",
+        "vpick_bias pick_bias 0 1.1",
+        "rpick_p pick_p pick_bias 1k",
+        "rpick_n pick_n pick_bias 1k",
+        "xw_pick_p pick_p 0 cparasitic c=20f",
+        "xw_pick_n pick_n 0 cparasitic c=20f",
+        "",
+        "* control pins from kit buffers, through the up level shifters",
+    ]
+    steps = control_steps(halves, negative_first=False)
+    wires = {"en_a": 60, "refsel": 15, "clamp": 15, "dir": 10}
+    for name, wire in wires.items():
+        lines += [f"v{name}_bench {name}_bench 0 {_pwl([(0, 1)] if name == 'en_a' else steps[name])}",
+                  f"r{name}_pick {name}_bench {name}_drive 100",
+                  f"x{name}_buffer {name} {name}_drive vddd_host 0 sg13g2_buf_1",
+                  f"xup_{name} vdda vddd 0 {name} {name}_hv {name}_hv_b rv_lvlup",
+                  f"xw_{name} {name}_hv 0 cparasitic c={wire}f"]
+    for bit in range(CODE_BITS):
+        lines += [f"vipk{bit}_bench ipk{bit}_bench 0 {{ipk{bit}*vddd}}",
+                  f"ripk{bit}_host ipk{bit}_bench trim_ipk{bit} 1k",
+                  f"xup_ipk{bit} vdda vddd 0 trim_ipk{bit} ipk{bit}_hv ipk{bit}_hv_b rv_lvlup",
+                  f"xw_ipk{bit} ipk{bit}_hv 0 cparasitic c=8f"]
+    ipk = " ".join(f"ipk{b}_hv" for b in reversed(range(CODE_BITS)))
+    lines += [
+        "",
+        "* bias and excitation path, on the straps of the analog top",
+        "xbias vdda 0 en_a_hv ibias ib_int ib_vtoi ib_pre ib_cmp rv_bias",
+        "xload_pre ib_pre ib_pre vdda vdda sg13_hv_pmos w=10u l=2u ng=2 m=1",
+        "xload_cmp ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=10u l=2u ng=2 m=1",
+        "xint vdda 0 en_a_hv ib_int vrefp vrefn refsel_hv clamp_hv vcm vint rv_integrator",
+        f"xvtoi vdda vss_exc en_a_hv ib_vtoi vint vcm {ipk} sink rv_vtoi",
+        "xbridge vdda_exc vss_exc en_a_hv dir_hv sink exc_p exc_n rv_hbridge",
+        "rs_vss_exc 0 vss_exc 0.16",
+        "rs_vdda_exc vdda vdda_exc 0.16",
+        "xw_vcm vcm 0 cparasitic c=30f",
+        "xw_vint vint 0 cparasitic c=10f",
+        "xw_sink sink 0 cparasitic c=25f",
+        "xw_exc_p exc_p 0 cparasitic c=60f",
+        "xw_exc_n exc_n 0 cparasitic c=60f",
+        "xw_ib_int ib_int 0 cparasitic c=15f",
+        "xw_ib_vtoi ib_vtoi 0 cparasitic c=15f",
+        ".save i(vcoil) v(vint) v(vcm) v(pick_p) v(pick_n) v(exc_p) v(exc_n) i(vdda)",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def noise_deck(header, netlist):
+    """The readout chain at its operating point for .noise: the pickup as its 20 ohm and 2 uH with a
+    source for its EMF, VCM from the integrator's divider, the chain enabled and the preset released."""
+    lines = [
+        "* redvane readout chain noise",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{KIT_CELLS}"',
+        f'.include "{ROOT}/spice/rv_readout.spice"',
+        ".options rshunt=1e12",
+        VOS_PARAMS,
+        *HOST_ENABLED,
+        *VCM_DIVIDER,
+        "* the pickup: EMF, coil resistance and inductance",
+        "vemf emf pick_n dc 0 ac 1",
+        "rpick emf pick_mid 20",
+        "lpick pick_mid pick_p 2u",
+        "xw_pick_p pick_p 0 cparasitic c=20f",
+        "xw_pick_n pick_n 0 cparasitic c=20f",
+        "ven_a_bench en_a 0 {vddd}",
+        "xup_en_a vdda vddd 0 en_a en_a_hv en_a_hv_b rv_lvlup",
+        "vpreset_bench preset 0 0",
+        "xup_preset vdda vddd 0 preset preset_hv preset_hv_b rv_lvlup",
+    ]
+    for bit in range(CODE_BITS):
+        lines += vos_drive(bit)
+        lines.append(f"xup_vos{bit} vdda vddd 0 trim_vos{bit} vos{bit}_hv vos{bit}_hv_b rv_lvlup")
+    vos = " ".join(f"vos{b}_hv" for b in reversed(range(CODE_BITS)))
+    lines += [
+        "xbias vdda 0 en_a_hv ibias ib_int ib_vtoi ib_pre ib_cmp rv_bias",
+        "xload_int ib_int ib_int vdda vdda sg13_hv_pmos w=1u l=2u ng=1 m=10",
+        "xload_vtoi ib_vtoi ib_vtoi vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1",
+        f"xread vdda vddd 0 pick_p pick_n vcm ib_pre ib_cmp en_a_hv preset_hv {vos} cmp rv_readout",
+        "xcmp_load cmp_q cmp_qn clk_load cmp vddd vddd 0 sg13g2_dfrbp_1",
+        "vclk_load clk_load 0 0",
         ".end",
     ]
     return "\n".join(lines)

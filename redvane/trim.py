@@ -105,6 +105,8 @@ def fingerprint(time, vint, vcm):
 WHOLE_PROBES = {"time": "time", "cmp": "v(cmp)", "pick_p": "v(pick_p)", "pick_n": "v(pick_n)",
                 "coil": "i(vcoil)", "vint": "v(xana.vint)", "vcm": "v(xana.vcm)", "idda": "i(vdda)", "iddd": "i(vddd)",
                 "exc_p": "v(exc_p)", "exc_n": "v(exc_n)"}
+EXCITATION_PROBES = {"time": "time", "pick_p": "v(pick_p)", "pick_n": "v(pick_n)", "coil": "i(vcoil)", "vint": "v(vint)",
+                     "vcm": "v(vcm)", "exc_p": "v(exc_p)", "exc_n": "v(exc_n)", "idda": "i(vdda)"}
 READOUT_PROBES = {"time": "time", "cmp": "v(cmp)", "pick_p": "v(pick_p)", "pick_n": "v(pick_n)", "coil": "i(vcoil)",
                   "pre_p": "v(xread.pre_p)", "pre_n": "v(xread.pre_n)", "vcm": "v(vcm)"}
 

@@ -44,8 +44,12 @@ module rv_ctrl (
     logic [1:0] sync;
     logic       run_n;
     logic       clear_n;
+    logic       reset_n;
 
-    assign clear_n = EN & RST_N;
+    // The resets are always_comb copies of the pins. A continuous assignment's first value can land
+    // before the flops wait on it, so a reset held from time zero would leave them unknown in simulation;
+    // always_comb runs once after every process has started.
+    always_comb clear_n = EN & RST_N;
 
     always_ff @(posedge gclk or negedge clear_n) begin
         if (!clear_n) sync <= 2'b00;
@@ -168,8 +172,10 @@ module rv_ctrl (
     end
 
     // Results
-    always_ff @(posedge gclk or negedge RST_N) begin
-        if (!RST_N) begin
+    always_comb reset_n = RST_N;
+
+    always_ff @(posedge gclk or negedge reset_n) begin
+        if (!reset_n) begin
             CODE <= '0;
             OVR  <= 1'b0;
         end else if (finish) begin

@@ -182,3 +182,11 @@ def test_ramp_intercept_failures():
         measure.ramp_intercept(coarse, np.array([0.0, 1.0, 5.5, 10.0]), 0, 2.5e-6)
     with pytest.raises(measure.MeasurementError):
         measure.ramp_intercept(time, np.full(len(time) - 1, 1.0), 0, 2.5e-6)
+
+
+def test_slope_at_a_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.slope_at(time, 2e6 * time, 0.5e-6) == pytest.approx(2e6, rel=1e-9)
+    assert measure.slope_at(time, -3e6 * time, 0.5e-6, span=10e-9) == pytest.approx(-3e6, rel=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.slope_at(time[::400], 2e6 * time[::400], 0.5e-6)

@@ -3,6 +3,7 @@ import pytest
 
 from redvane import measure
 from redvane import model
+from redvane import sequence as seq
 
 
 def test_interval_difference_of_an_ideal_triangle():
@@ -115,3 +116,68 @@ def test_turned_excitation_keeps_the_time_order():
     assert np.interp(0.5e-6, turned.time, turned.current_ma) == pytest.approx(5.0, abs=0.05)
     assert np.interp(1.0e-6, turned.time, turned.current_ma) == pytest.approx(10.0, abs=0.05)
     assert np.interp(3.0e-6, turned.time, turned.current_ma) == pytest.approx(5.0, abs=0.05)
+
+
+def ideal_record(peak_ma=10.0, halves=6, points=200001):
+    """An ideal triangle from enable in the logic's timeline: zero through the start, then positive first."""
+    time = np.linspace(0, seq.half_start(halves), points)
+    triangle = model.Excitation.triangle(peak_ma)
+    phase = np.mod(time - seq.half_start(0), model.PERIOD)
+    return time, np.where(time < seq.half_start(0), 0.0, np.interp(phase, triangle.time, triangle.current_ma))
+
+
+def test_first_code_of_an_ideal_record():
+    time, current = ideal_record()
+    assert model.first_code(time, current, 50.0, 3.7e-9, 3.7e-9) == 100
+    assert model.first_code(time, current, -50.0, 3.7e-9, 3.7e-9) == -100
+    # half the peak current doubles the code
+    time, current = ideal_record(peak_ma=5.0)
+    assert model.first_code(time, current, 50.0, 3.7e-9, 3.7e-9) == 200
+
+
+def test_window_count_samples_cmp_two_clocks_early():
+    # CMP falls 500.25 clocks into the window: two clocks of latency add two high samples
+    peak, clock = 5e-6, seq.CLOCK
+    edges = [(peak + 500.25 * clock, 0)]
+    assert model.window_count(edges, peak) == 502 - 1498
+    assert model.window_count(edges, peak, latency=0) == 500 - 1500
+    # a rising and a falling sample that disagree add nothing
+    edges = [(peak + 500.75 * clock, 0)]
+    assert model.window_count(edges, peak, latency=0) == 500 - 1499
+
+
+def test_first_code_fails_on_a_short_record_or_a_core_that_does_not_switch():
+    time, current = ideal_record(halves=4)
+    with pytest.raises(measure.MeasurementError):
+        model.first_code(time, current, 0.0)
+    time, current = ideal_record()
+    with pytest.raises(measure.MeasurementError):
+        model.first_code(time, current, 800.0)
+
+
+def test_code_noise_from_two_slopes():
+    # 50 uV over 0.25 mV/ns is 0.2 ns an edge, 0.08 codes over four edges
+    assert model.code_noise(50e-6, 0.25e6, 0.25e6) == pytest.approx(0.08, rel=1e-6)
+    # a slope of half is twice the jitter on its two edges, whichever edge it is
+    expected = 2 / 10e-9 * np.sqrt(2 * 0.2e-9 ** 2 + 2 * 0.4e-9 ** 2)
+    assert model.code_noise(50e-6, 0.25e6, 0.125e6) == pytest.approx(expected, rel=1e-6)
+    assert model.code_noise(50e-6, 0.125e6, -0.25e6) == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        model.code_noise(50e-6, 0.0, 0.25e6)
+
+
+def test_parameters_give_the_span_and_the_settled_period():
+    time, current = ideal_record()
+    parameters = model.Parameters(time, current, 12e-9, 12e-9, 50e-6, 0.25e6, 0.25e6)
+    assert parameters.span() == 200
+    assert parameters.nonlinearity() < 0.01
+    assert float(np.max(parameters.settled().current_ma)) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_over_range_sets_ovr_and_holds_the_preset_level():
+    time, current = ideal_record()
+    assert model.first_result(time, current, 600.0, 12e-9, 12e-9) == (1200, 0)
+    assert model.first_result(time, current, -600.0, 12e-9, 12e-9)[1] == 0
+    # beyond 700 uT the core stops switching one way: CMP stays at the preset's high level
+    assert model.first_result(time, current, 800.0, 12e-9, 12e-9) == (2000, 1)
+    assert model.first_result(time, current, -800.0, 12e-9, 12e-9) == (2000, 1)

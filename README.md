@@ -87,17 +87,36 @@ Other figures of the same run, for the review's cases:
 | VREFP, VREFN, IBIAS in power-down (nA) | | | 0.090, 0.070, 0.027 | idle |
 | VDDA, VDDD in power-down (uA) | | | 0.008, 3.04 | idle |
 
-The main job, `make sweep`, converted at five fields at the typical corner on 2026-12-20 (commit
-3cbec16, whose circuits and benches are those of f55a169; folder
-`build/signoff/redvane.sim.convert/spec/convert/typical`):
+The main job, `make sweep`, converted at five fields at the typical corner on 2026-12-20, on the
+tree that was then committed as SWEEP_COMMIT (folder `build/signoff/redvane.sim.convert/spec/convert/typical`;
+18 minutes on 8 cores, 68 CPU-minutes). It ends with this table; the model's codes use the
+parameters of the excitation-path and readout-chain block runs at the same corner:
 
 | Field (uT) | -100 | -50 | 0 | +50 | +100 |
 |---|---|---|---|---|---|
-| CODE, whole circuit with the logic | -202 | -99 | +2 | +102 | +202 |
+| CODE, whole circuit with the logic (readout core extracted) | -202 | -99 | +2 | +102 | +202 |
+| CODE, model | -204 | -102 | 0 | +102 | +204 |
 
-That run's model, with the excitation and delays of its own block run, gives a span of 204 codes
-from -50 to +50 uT against the whole circuit's 201. At 0 uT the code is +2, one step of the
-dual-edge count.
+The whole circuit reads +2 at 0 uT, one step of the dual-edge count, and its span from -50 to
++50 uT is 201 codes against the model's 204.
+
+### Long records on the model
+
+`make records` runs the model bench at the typical corner at 0, 27 and 70 C and then the model at
+1 uT steps over +-100 uT, at each temperature, and out to +-760 uT at 27 C. From its run on
+2026-12-20 on the tree committed as SWEEP_COMMIT (model, parameters from block runs with the readout
+core extracted and the rest schematic):
+
+| Temperature (C) | Nonlinearity (%FS, 201 fields) | Codes per uT | Largest code error from the fitted line | Span, -50 to +50 uT | Code noise (LSB rms, from .noise) |
+|---|---|---|---|---|---|
+| 0 | 0.016 | 2.022 | 1.43 | 200 | 0.082 |
+| 27 | 0.018 | 2.038 | 1.48 | 204 | 0.088 |
+| 70 | 0.022 | 2.065 | 1.62 | 208 | 0.097 |
+
+Every figure meets its row. The span grows by 4% from 0 to 70 C because the trimmed peak current
+falls from 10.09 to 9.87 mA with the rppd's temperature coefficient. Out of range, OVR sets from
++700 uT and from -705 uT (CODE 2000, CMP held at the preset's level), and CODE reads +1380 and -1381
+at +690 and -690 uT.
 
 ## Cost
 
