@@ -68,10 +68,10 @@ records: all
 	$(VENV) -m redvane.records build/signoff/redvane.sim.model | tee build/records.txt
 
 # The datasheet's curves and electrical tables, from a whole sign-off run (make test) and make sweep.
-# RUN_LABEL names that run in the plots and tables.
+# RUN_LABEL names that run in the plots and tables, and SWEEP_LABEL the sweep's if its own record is not enough.
 plots:
 	@test -n "$(RUN_LABEL)" || { echo 'name the sign-off run: make plots RUN_LABEL="..."'; exit 1; }
-	RUN_LABEL="$(RUN_LABEL)" $(VENV) -m redvane.plots build/signoff/redvane build/signoff/redvane.sim.convert
+	RUN_LABEL="$(RUN_LABEL)" SWEEP_LABEL="$(SWEEP_LABEL)" $(VENV) -m redvane.plots build/signoff/redvane build/signoff/redvane.sim.convert
 	$(VENV) -m redvane.tables build/signoff "$(RUN_LABEL)" >build/electrical.rst
 	mv build/electrical.rst doc/electrical.rst
 

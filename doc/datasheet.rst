@@ -110,11 +110,13 @@ clock counts (RTL and ``logic`` bench); the analog ones name their bench.
      - asynchronous clear (``idle`` prints ``en_a_fall_ns``)
    * - coil current after EN falls
      - freewheels to 0.1 mA in about 330 ns
-     - from 14.2 mA, the worst case (``idle`` prints ``coil_decay_ns``)
+     - from 14.2 mA untrimmed at fast_hot, the worst case (``idle`` prints ``coil_decay_ns``)
 
 EN may fall at any time. A window that has not ended gives no VALID and leaves CODE and OVR at the
 last result. If EN falls on the very clock edge that loads CODE, CODE takes either the old or the
-new result, never a mix of the two (``en_hold`` bench, the flow's netlist as transistors). RST_N
+new result, never a mix of the two (``en_hold`` bench, the flow's routed netlist as transistors,
+whole CI run of 94e20bc). The change from old to new comes when EN falls 69 to 179 ps ahead of the
+CLK edge at the pins over the three corners, because EN passes an input buffer that CLK does not. RST_N
 clears CODE and OVR at once and restarts the sequence, and EN may be held high through power-up and
 reset.
 

@@ -340,7 +340,9 @@ CI time against its target
       for its 35 runs, and each conversion with the logic 12 to 13, because d_osc's clock puts an
       analog breakpoint at every edge (a file-driven clock failed, see above).
 
-   ``ci_time`` stays in ``signoff/pending`` with these figures. What is left to try is a clock
+   The model's block runs, the logic's testbenches, the stock flow, the EN hold runs and the routed
+   logic in the power-down run then took the whole CI run of 94e20bc to 53.2 minutes on 8 cores and
+   290 CPU-minutes. ``ci_time`` stays in ``signoff/pending`` with these figures. What is left to try is a clock
    source that schedules its edges without analog breakpoints, and a look at whether the sensor
    model's common-mode resonance (Q near 22) is as sharp as a real sensor's.
 

@@ -11,6 +11,7 @@ import csv
 import json
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -112,11 +113,14 @@ def delay_mismatch(run, label):
     samples = [(row["where"], float(row["value"])) for row in rows if row["row"] == "delay_mismatch_mc"]
     if not corners or not samples:
         raise measure.MeasurementError("values.csv holds no delay_mismatch or delay_mismatch_mc rows")
+    with open(ROOT / "signoff/redvane.limits.toml", "rb") as handle:
+        limit = next(row["max"] for row in tomllib.load(handle)["spec"] if row["name"] == "delay_mismatch")
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    axis.plot(range(len(corners)), [value for _, value in corners], "s", label="corners")
-    axis.plot(range(len(corners), len(corners) + len(samples)), [value for _, value in samples], "o", label="mismatch samples")
-    axis.axhline(2.0, color="grey", linestyle="--", label="limit")
-    axis.set_xticks(range(len(corners)), [where for where, _ in corners], fontsize=7)
+    axis.plot([5 * index for index in range(len(corners))], [value for _, value in corners], "s", label="corners")
+    axis.plot(range(5 * len(corners), 5 * len(corners) + len(samples)), [value for _, value in samples], "o",
+              label=f"{len(samples)} mismatch runs")
+    axis.axhline(limit, color="grey", linestyle="--", label="limit")
+    axis.set_xticks([5 * index for index in range(len(corners))], [where for where, _ in corners], fontsize=7)
     axis.set_ylabel("|rise - fall| delay (ns)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
@@ -135,7 +139,8 @@ def main(argv=sys.argv[1:]):
         delay_mismatch(run, label)
         folder = sweep / "spec/convert/typical"
         if (folder / "codes.json").exists():
-            code_against_field(folder, f"make sweep in {sweep.name}, " + json.loads((folder / "codes.json").read_text()).get("run", ""))
+            run_name = json.loads((folder / "codes.json").read_text()).get("run", "")
+            code_against_field(folder, os.environ.get("SWEEP_LABEL") or f"make sweep in {sweep.name}, {run_name}")
         else:
             code_against_field(run / "spec/convert/typical", label)
     except (measure.MeasurementError, OSError, KeyError) as error:
