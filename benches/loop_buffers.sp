@@ -1,13 +1,13 @@
 Loop gain of the buffers that copy VCM inside the macro
 * Each buffer is a unity-gain follower, so AC on VCM reaches only the plus input of its
 * amplifier and T = v(out) / (v(in) - v(out)). The injection is switched on by a parameter,
-* because reset restores what alter changed. The integrator drives VINT and VCM as in
-* loop_vtoi.sp, the 1 GH inductor closing it at DC only.
+* because reset restores what alter changed. The integrator drives VINT and VCM, and a 1 GH
+* inductor from VINT closes it at DC only.
 
 .param delta=0.025
 .param inject=0
 
-* A 1 Tohm shunt on every node keeps each fresh operating point from diverging, as in loop_vtoi.sp.
+* A 1 Tohm shunt on every node keeps each fresh operating point from diverging.
 .option rshunt=1e12
 
 * supplies and bias

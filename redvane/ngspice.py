@@ -121,6 +121,21 @@ class Session:
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.realdata, shape=(length,)).copy()
 
+    def complex_vector(self, name):
+        """A vector of an AC run as complex numbers."""
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SimulationError(f"no vector {name} in the last run")
+        length = info.contents.length
+        if info.contents.compdata:
+            # ngcomplex_t is a pair of doubles, real first
+            pairs = ctypes.cast(info.contents.compdata, ctypes.POINTER(ctypes.c_double))
+            values = np.ctypeslib.as_array(pairs, shape=(2 * length,)).copy()
+            return values[0::2] + 1j * values[1::2]
+        if info.contents.realdata:
+            return np.ctypeslib.as_array(info.contents.realdata, shape=(length,)).astype(complex)
+        raise SimulationError(f"vector {name} holds no data")
+
     def close(self):
         if self.log:
             self.log.close()
