@@ -162,13 +162,10 @@ def phase_margin(frequency, loop):
 
 # AC sweep of every injection
 SWEEP = "ac dec 40 10 1g"
-# host references for the loop benches: both at the 1.1 V that VCM sits at, so that the integrator's
-# input resistor carries no current and a DC hold on VINT is possible
+# VCM's level in the loop benches, from VREFP
 REFERENCE_V = 1.1
-# the 1 GH hold on VINT opens above about 1 Hz, so the sweep sees the loops closed by the circuit alone
+# the DC hold from VINT to VREFN opens above about 1 Hz, so the sweep sees the loops closed by the circuit alone
 HOLD_HENRY = 1e9
-# a hold that is switched off, for the clamped integrator, which holds VINT itself
-HOLD_OPEN_OHM = 1e12
 
 
 def wire_lines(nodes):
@@ -189,16 +186,16 @@ def wire_lines(nodes):
 
 
 def deck(header, netlist):
-    """The excitation path as the analog top wires it: the control pins through the level shifters, rv_bias
-    from 10 uA, the integrator, the V-to-I and the bridge on their straps into the coil, with the top's wire
-    loads. VINT is held at DC through HOLD_HENRY, so a coil current can be set with the loop open."""
+    """The excitation path as the analog top wires it: rv_bias from 10 uA, the integrator, the V-to-I and the
+    bridge on their straps into the coil, with the top's wire loads. The level shifters' latches made the
+    operating points fail at typical and slow_cold, so static control levels stand in for them. The
+    parameter delta sets VINT - VCM at DC, and with it the coil current."""
     controls = ["en", "refsel", "clamp", "dir"] + [f"ipk{bit}" for bit in range(rig.CODE_BITS)]
     top = [
-        "* the level shifters into the 3.3 V domain, from 1 kohm host drivers",
+        "* control levels in the 3.3 V domain, through 1 kohm for the level shifters' output",
         *(line for name in controls for line in (
-            f"v{name}_host {name}_host 0 {{{name}*vddd}}",
-            f"r{name}_host {name}_host {name}_pin 1k",
-            f"xup_{name} vdda vddd 0 {name}_pin {name}_hv {name}_hv_b rv_lvlup")),
+            f"v{name}_host {name}_host 0 {{{name}*vdd}}",
+            f"r{name}_host {name}_host {name}_hv 1k")),
         "xbias vdda 0 en_hv ibias ib_int ib_vtoi ib_pre ib_cmp rv_bias",
         "xint vdda 0 en_hv ib_int vrefp vrefn refsel_hv clamp_hv vcm vint rv_integrator",
         "xvtoi vdda vss_exc en_hv ib_vtoi vint vcm " + " ".join(f"ipk{bit}_hv" for bit in reversed(range(rig.CODE_BITS)))
@@ -211,22 +208,25 @@ def deck(header, netlist):
         "* redvane loop bench",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        ".param loopv=1 loopi=0 hold=1.1 holdr=1 en=1 refsel=1 clamp=0 dir=1",
+        ".param loopv=1 loopi=0 delta=0 en=1 refsel=1 clamp=0 dir=1",
         ".param " + " ".join(f"ipk{bit}=0" for bit in range(rig.CODE_BITS)),
         "* A 1 Tohm shunt on every node keeps each fresh operating point from diverging; without it the point",
-        "* at gain code 0 and 10.5 mA failed at slow_cold. The direct Newton start never converged here, so",
-        "* noopiter goes straight to gmin stepping, which saved a third of each operating point's iterations.",
-        ".options rshunt=1e12 noopiter",
+        "* at gain code 0 and 10.5 mA failed at slow_cold.",
+        ".options rshunt=1e12",
         "",
-        "* supplies, and host references at VCM's level",
+        "* supplies, and the host's VREFP",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
         f"vrefp refp_src 0 {REFERENCE_V}",
         "rrefp refp_src vrefp 1k",
         "crefp_host vrefp 0 100n",
-        f"vrefn refn_src 0 {REFERENCE_V}",
-        "rrefn refn_src vrefn 1k",
+        "* VREFN follows VINT less delta at DC. The integrator holds VCM, the midpoint of the references, at",
+        "* its other input, so VREFN settles at VREFP and VINT at VCM + delta through the amplifier's own",
+        "* DC loop. A hold that forced VINT from a source fought the amplifier's output, and its operating",
+        "* points failed at typical.",
         "crefn_host vrefn 0 100n",
+        f"lhold vint hold_l {HOLD_HENRY:g}",
+        "vhold hold_l vrefn {delta}",
         "* host bias of 10 uA, 10 Mohm output resistance",
         "iibias vdda ibias 10u",
         "rbias ibias 0 10meg",
@@ -240,11 +240,6 @@ def deck(header, netlist):
         "lcoil exc_p coil_m 2u",
         "rcoil coil_m coil_i 20",
         "vcoil coil_i exc_n 0",
-        "",
-        "* DC hold on VINT, open at every frequency of the sweep",
-        f"lhold vint hold_l {HOLD_HENRY:g}",
-        "rhold hold_l hold_src {holdr}",
-        "vhold hold_src 0 {hold}",
         ".end",
     ]
     return "\n".join(lines)
@@ -256,14 +251,21 @@ class Loop:
     A point's DC conditions are deck parameters, set with alterparam and reset. The two injections of a
     point differ only in AC amplitudes, which alter sets, because each AC run computes its own operating
     point and a reset between them would double the cost. The next reset restores the deck's amplitudes.
+
+    From scratch, the operating point of these decks converged or failed as the coil current moved by
+    0.1%, and an AC run's own operating point could fail where op had just converged. anchor() reloads
+    the deck with a .nodeset of every node from a converged point, after which every nearby point
+    converged, in a quarter of the time.
     """
 
     def __init__(self, session, text, cut, temp, vdd, vddd, name):
         self.session, self.text, self.cut = session, text, cut
+        self.plain = text
         self.temp, self.vdd, self.vddd, self.name = temp, vdd, vddd, name
         self.params = {}
         self.points = 0
         self.fresh = False
+        self.anchored = None
         session.command("remcirc")
         session.load(text)
 
@@ -283,14 +285,57 @@ class Loop:
         return commands
 
     def operating_point(self, **params):
+        """Solve the point from the last anchor, and anchor the deck to it. A failed solve is tried again
+        with delta nudged by a fraction of a millivolt, then reached in halved steps of delta from the
+        anchor; a change of code or clamp is made at the anchor's delta first."""
+        self._reach({**self.params, **params}, 0)
+
+    def _reach(self, target, depth):
+        for nudge in NUDGES_V:
+            try:
+                self._solve({**target, "delta": target["delta"] + nudge})
+                return
+            except SimulationError as error:
+                failure = error
+        start = self.anchored
+        if depth >= CONTINUATION_STEPS or start is None:
+            raise failure
+        if {k: v for k, v in start.items() if k != "delta"} != {k: v for k, v in target.items() if k != "delta"}:
+            if start["delta"] == target["delta"]:
+                raise SimulationError(f"no operating point at {target}, even next to the converged {start}: {failure}")
+            middle = {**target, "delta": start["delta"]}
+        else:
+            middle = {**target, "delta": (start["delta"] + target["delta"]) / 2}
+        print(f"operating point by continuation through delta = {middle['delta']:.4f} V", flush=True)
+        self._reach(middle, depth + 1)
+        self._reach(target, depth + 1)
+
+    def _solve(self, params):
         self.setup(**params)
-        self.fresh = True
         output = self.session.command("op")
         if any("transient op" in line.lower() for line in output):
             raise SimulationError("the operating point converged only through the transient fallback")
+        self.coil = 1e3 * float(self.session.vector("vcoil#branch")[0]) if "vcoil#branch" in self.session.vector_names() else None
+        self.anchor()
+
+    def anchor(self):
+        """Reload the deck with the present operating point as a .nodeset."""
+        names = [name for name in self.session.vector_names() if "#" not in name and not name.startswith("@")
+                 and name != "v-sweep"]
+        if not names:
+            raise SimulationError("no operating point to anchor the deck to")
+        nodeset = ".nodeset " + " ".join(f"v({name})={float(self.session.vector(name)[0]):.9g}" for name in names)
+        self.text = self.plain.rsplit(".end", 1)[0] + "* the last anchor's operating point\n" + nodeset + "\n.end"
+        self.session.command("remcirc")
+        self.session.load(self.text)
+        self.fresh = False
+        self.anchored = dict(self.params)
 
     def coil_ma(self):
-        return 1e3 * float(self.session.vector("vcoil#branch")[0])
+        """The coil current of the last operating point."""
+        if self.coil is None:
+            raise SimulationError("the deck has no coil ammeter vcoil")
+        return self.coil
 
     def injections(self):
         """The commands of both injections, each followed by the ratio it gives."""
@@ -338,6 +383,21 @@ def set_code(loop, code):
     loop.params.update({f"ipk{bit}": value for bit, value in enumerate(rig.bits(code))})
 
 
+# From scratch about one operating point in five failed at typical, at deltas that converged 2 mV away.
+# A failed point is tried again at these offsets of delta (a few uA of coil current), then by halvings
+# of its step in delta from the last converged point.
+NUDGES_V = (0.0, 2e-4, -2e-4, 5e-4)
+CONTINUATION_STEPS = 4
+# The first operating point of a deck is solved at the middle code with the clamp closed, the one that
+# converged from scratch at every corner, and the others are reached from it.
+START = {"clamp": 1, "delta": 0.0}
+
+
+def start(loop):
+    set_code(loop, trimming.MIDDLE)
+    loop.operating_point(**START)
+
+
 # coil currents of the ramp (mA) at the fixed codes, and at the die's own code, which the trim holds to 10 mA peak
 RAMP_MA = (0.5, 5.0, 10.5)
 TRIMMED_RAMP_MA = (0.5, 5.0, 10.0)
@@ -350,24 +410,23 @@ GUESS_V_PER_MA = 0.05
 
 
 def hold_for(loop, target_ma, known):
-    """Set VINT's hold so that the coil carries target_ma, by the secant of coil current against VINT.
-    known holds (hold, current) pairs of the same code, which give the first guess; the new pairs are
-    added to it."""
+    """Set delta so that the coil carries target_ma, by the secant of coil current against delta. known
+    holds (delta, current) pairs of the same code, which give the first guess; the new pairs are added."""
     if len(known) >= 2:
-        (h0, i0), (h1, i1) = known[-2:]
-        hold = h1 + (target_ma - i1) * (h1 - h0) / (i1 - i0)
+        (d0, i0), (d1, i1) = known[-2:]
+        delta = d1 + (target_ma - i1) * (d1 - d0) / (i1 - i0)
     else:
-        hold = known[-1][0] + GUESS_V_PER_MA * (target_ma - known[-1][1])
+        delta = known[-1][0] + GUESS_V_PER_MA * (target_ma - known[-1][1])
     for _ in range(HOLD_PASSES):
-        loop.operating_point(hold=hold)
+        loop.operating_point(delta=delta)
         current = loop.coil_ma()
-        known.append((hold, current))
+        known.append((loop.params["delta"], current))
         if abs(current - target_ma) <= CURRENT_TOLERANCE * target_ma:
             return current
-        (h0, i0), (h1, i1) = known[-2:]
+        (d0, i0), (d1, i1) = known[-2:]
         if i1 == i0:
-            raise LoopError(f"the coil current does not follow VINT near {h1:.4f} V")
-        hold = h1 + (target_ma - i1) * (h1 - h0) / (i1 - i0)
+            raise LoopError(f"the coil current does not follow VINT near delta = {d1:.4f} V")
+        delta = d1 + (target_ma - i1) * (d1 - d0) / (i1 - i0)
     raise LoopError(f"VINT found no coil current of {target_ma} mA in {HOLD_PASSES} passes (last {known[-1][1]:.4f} mA)")
 
 
@@ -381,9 +440,9 @@ def report(loop, label, **figures):
 
 
 def valley(loop):
-    """VCM, and the coil current with VINT held at the references' level, the first pair of a code's secant."""
-    loop.operating_point(hold=REFERENCE_V)
-    return float(loop.session.vector("vcm")[0]), [(REFERENCE_V, loop.coil_ma())]
+    """The coil current with VINT at VCM, the first pair of a code's secant."""
+    loop.operating_point(delta=0)
+    return [(loop.params["delta"], loop.coil_ma())]
 
 
 def vtoi(corner):
@@ -396,10 +455,12 @@ def vtoi(corner):
     text = deck(corner.header, netlist)
     (corner.folder / "loop_vtoi.sp").write_text(text)
     loop = Loop(die.session, text, VTOI_BREAK, corner.temp, corner.vdd, corner.vddd, "loop_vtoi")
+    start(loop)
+    loop.params.update(clamp=0)
     points = [(code, RAMP_MA) for code in FIXED_CODES] + [(result.ipk_code, TRIMMED_RAMP_MA)]
     for code, targets in points:
         set_code(loop, code)
-        _, known = valley(loop)
+        known = valley(loop)
         for target in targets:
             current = hold_for(loop, target, known)
             report(loop, f"gain code {code} at {current:.2f} mA", code=code, iout_ma=current)
@@ -414,14 +475,15 @@ def integrator(corner):
     text = deck(corner.header, netlist)
     (corner.folder / "loop_int.sp").write_text(text)
     loop = Loop(session, text, INTEGRATOR_BREAK, corner.temp, corner.vdd, corner.vddd, "loop_int")
+    start(loop)
     for code in FIXED_CODES:
         set_code(loop, code)
-        loop.params.update(clamp=0, holdr=1)
-        vcm, known = valley(loop)
+        loop.params.update(clamp=0)
+        known = valley(loop)
         for target in RAMP_MA:
             current = hold_for(loop, target, known)
             report(loop, f"ramping, gain code {code} at {current:.2f} mA", clamped=0, code=code, iout_ma=current)
-        loop.operating_point(clamp=1, holdr=HOLD_OPEN_OHM, hold=vcm)
+        loop.operating_point(clamp=1, delta=0)
         current = loop.coil_ma()
         report(loop, f"clamped, gain code {code}, coil {current:.3f} mA", clamped=1, code=code, iout_ma=current)
 

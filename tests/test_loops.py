@@ -158,7 +158,7 @@ def test_garbled_input_is_refused():
 # the whole chain in ngspice on a loop with a known return ratio
 
 KNOWN_DECK = """* known loop
-.param vdd=1 vddd=1 loopv=1 loopi=0
+.param vdd=1 vddd=1 loopv=1 loopi=0 delta=0
 .subckt stage vss
 * transconductance from the feedback node, with the driver's output resistance and capacitance
 gm drive vss fb vss 10m
@@ -179,7 +179,7 @@ SCRIPT = textwrap.dedent("""
     cut = loops.Break("stage", "drive", ("rf",), "xstage")
     text = loops.break_loop(sys.stdin.read(), cut)
     loop = loops.Loop(Session(), text, cut, 27, 1, 1, "known")
-    loop.operating_point()
+    loop.operating_point(delta=0)
     frequency, gain = loop.loop_gain()
     print(json.dumps({"frequency": list(frequency), "re": list(gain.real), "im": list(gain.imag)}))
 """)
@@ -244,3 +244,58 @@ def test_buffer_deck_margin(tmp_path, gain, p1, p2):
     found = FIGURE.findall(result.stdout)
     assert len(found) == 1, result.stdout + result.stderr
     assert float(found[0]) == pytest.approx(two_pole_margin(gain, p1, p2)[1], abs=0.5)
+
+
+# operating points: nudges and continuation on a session whose solves fail where told
+
+class FlakySession:
+    """Fails op at the listed deltas (rounded to 0.1 mV) when the last solved point is more than reach
+    away; the coil current is 10 mA a volt of delta."""
+
+    def __init__(self, failing, reach=0.0):
+        self.failing = {round(value, 4) for value in failing}
+        self.reach = reach
+        self.delta = 0.0
+        self.solved = []
+
+    def load(self, text):
+        pass
+
+    def command(self, text):
+        if text.startswith("alterparam delta="):
+            self.delta = float(text.split("=")[1])
+        if text == "op":
+            far = not self.solved or abs(self.delta - self.solved[-1]) > self.reach
+            if round(self.delta, 4) in self.failing and far:
+                raise loops.SimulationError("timestep too small")
+            self.solved.append(self.delta)
+        return []
+
+    def vector_names(self):
+        return ["vcoil#branch", "a"]
+
+    def vector(self, name):
+        return np.array([self.delta * 10e-3])
+
+
+def test_a_failed_point_is_nudged_then_reached_by_halving():
+    session = FlakySession([0.3])
+    loop = loops.Loop(session, "* deck\n.end", loops.VTOI_BREAK, 27, 3.3, 1.2, "flaky")
+    loop.operating_point(delta=0.1)
+    loop.operating_point(delta=0.3)
+    assert session.solved == [0.1, pytest.approx(0.3002)]
+    assert loop.coil_ma() == pytest.approx(3.002)
+
+    nudged = [0.5 + nudge for nudge in loops.NUDGES_V]
+    session = FlakySession(nudged, reach=0.25)
+    loop = loops.Loop(session, "* deck\n.end", loops.VTOI_BREAK, 27, 3.3, 1.2, "flaky")
+    loop.operating_point(delta=0.1)
+    loop.operating_point(delta=0.5)
+    assert session.solved == [0.1, pytest.approx(0.3), pytest.approx(0.5)]
+
+
+def test_a_point_that_never_converges_fails():
+    session = FlakySession([0.1 + nudge for nudge in loops.NUDGES_V])
+    loop = loops.Loop(session, "* deck\n.end", loops.VTOI_BREAK, 27, 3.3, 1.2, "flaky")
+    with pytest.raises(loops.SimulationError):
+        loop.operating_point(delta=0.1)
