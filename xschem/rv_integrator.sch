@@ -38,22 +38,22 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDDA}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDDA}
 T {2x NMOS for balanced edges} 960 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=MCA l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=MCA l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l37 lab=VINT}
 C {lab_pin.sym} 2680 0 0 0 {name=l38 lab=A_x2}
 C {lab_pin.sym} 2720 30 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 2720 0 0 0 {name=l40 lab=VSS}
-T {60 uA, drives the V-to-I string} 2760 40 0 0 0.15 0.15 {}
+T {60 uA, drives the V-to-I string, 1 um long for a small gate on A_x2} 2760 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MLA l=2u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 30 0 0 {name=l41 lab=VINT}
 C {lab_pin.sym} 2980 0 0 0 {name=l42 lab=IB}
 C {lab_pin.sym} 3020 -30 0 0 {name=l43 lab=VDDA}
 C {lab_pin.sym} 3020 0 0 0 {name=l44 lab=VDDA}
 T {60 uA load} 3060 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=RZA w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=RZA w=1u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 -30 0 0 {name=l45 lab=VINT}
 C {lab_pin.sym} 3300 30 0 0 {name=l46 lab=A_z}
-T {about 2.5/gm of MCA, cancels the output pole} 3360 40 0 0 0.15 0.15 {}
+T {about 2.5/gm of the shorter MCA, cancels the output pole} 3360 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=CCA model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 0 {name=l47 lab=A_z}
 C {lab_pin.sym} 0 280 0 0 {name=l48 lab=A_x2}
@@ -198,11 +198,11 @@ C {lab_pin.sym} 220 970 0 0 {name=lg1 lab=VDDA}
 C {lab_pin.sym} 180 1000 0 0 {name=lg2 lab=IB}
 C {lab_pin.sym} 220 1000 0 0 {name=lg3 lab=VDDA}
 T {60 uA tail} 260 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MIA1 l=2u w=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MIA1 l=2u w=300u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 1200 0 0 {name=lg4 lab=SUM}
 C {lab_pin.sym} 120 1200 0 0 {name=lg5 lab=VDDA}
-T {30 uA each, 600 um2 for offset} -300 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1200 0 0 {name=MIA2 l=2u w=300u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {30 uA each, 600 um2 for offset, 4 fingers share their drains} -300 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1200 0 0 {name=MIA2 l=2u w=300u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1200 0 0 {name=lg6 lab=VCM}
 C {lab_pin.sym} 320 1200 0 0 {name=lg7 lab=VDDA}
 T {matched to the other input} 360 1240 0 0 0.15 0.15 {}
