@@ -321,23 +321,23 @@ N 2020 1030 2000 1030 {}
 C {lab_pin.sym} 2000 1030 0 0 {name=l44 sig_type=std_logic lab=ENB}
 N 2060 1000 2060 940 {}
 N 1920 940 2060 940 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1030 0 0 {name=MCM l=2u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {120 uA, slews the big gate} 2330 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1030 0 0 {name=MCM l=1u w=18u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {180 uA, slews the big gate; short to keep M_x2 light} 2330 1070 0 0 0.15 0.15 {}
 N 2320 1030 2320 1060 {}
 N 2280 1030 2220 1030 {}
 N 2220 1030 2220 940 {}
 N 2060 940 2140 940 {}
 N 2140 940 2220 940 {}
 C {lab_pin.sym} 2140 940 0 1 {name=l45 sig_type=std_logic lab=M_x2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 700 0 0 {name=MLM l=2u w=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {load} 2330 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 700 0 0 {name=MLM l=2u w=180u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load, 180 uA for gain margin} 2330 740 0 0 0.15 0.15 {}
 N 2320 700 2320 670 {}
 N 2280 700 2240 700 {}
 C {lab_pin.sym} 2240 700 0 0 {name=l46 sig_type=std_logic lab=IB}
 N 2320 730 2320 850 {}
 N 2320 850 2320 1000 {}
-C {sg13g2_pr/rppd.sym} 2480 880 0 0 {name=RZM w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {15.6 k, zero ahead of the long mirror's pole} 2500 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2480 880 0 0 {name=RZM w=1u l=112u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {29.1 k, zero near 7 MHz leads the taps' gate pole} 2500 870 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2480 1030 0 0 {name=CCM model=cap_cmim w=23.000u l=23.000u m=1 spiceprefix=X}
 T {0.8 pF Miller} 2500 1020 0 0 0.15 0.15 {}
 N 2320 850 2480 850 {}
@@ -885,3 +885,9 @@ T {matched to CFP} 1050 3050 0 0 0.15 0.15 {}
 N 1380 3080 1380 3150 {}
 N 1380 3020 1380 2950 {}
 C {lab_pin.sym} 1380 2950 0 0 {name=l162 sig_type=std_logic lab=VS}
+C {sg13g2_pr/cap_cmim.sym} 2680 940 0 0 {name=CZB model=cap_cmim w=15.000u l=15.000u m=1 spiceprefix=X}
+T {0.34 pF, ends RZM's lead near 16 MHz; bottom plate on GATE} 2700 930 0 0 0.15 0.15 {}
+N 2680 880 2680 910 {}
+C {lab_pin.sym} 2680 880 0 1 {name=l163 sig_type=std_logic lab=M_z}
+N 2680 970 2680 1000 {}
+C {lab_pin.sym} 2680 1000 0 1 {name=l164 sig_type=std_logic lab=GATE}
