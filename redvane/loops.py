@@ -286,11 +286,12 @@ class Loop:
 
     def operating_point(self, **params):
         """Solve the point from the last anchor, and anchor the deck to it. A failed solve is tried again
-        with delta nudged by a fraction of a millivolt, then reached in halved steps of delta from the
-        anchor; a change of code or clamp is made at the anchor's delta first."""
+        with delta nudged by a fraction of a millivolt. Failing that, the point is reached in steps from
+        the anchor: the clamp and each code bit one at a time at the anchor's delta, then delta in halved
+        steps."""
         self._reach({**self.params, **params}, 0)
 
-    def _reach(self, target, depth):
+    def _reach(self, target, halvings):
         for nudge in NUDGES_V:
             try:
                 self._solve({**target, "delta": target["delta"] + nudge})
@@ -298,17 +299,22 @@ class Loop:
             except SimulationError as error:
                 failure = error
         start = self.anchored
-        if depth >= CONTINUATION_STEPS or start is None:
+        if start is None:
             raise failure
-        if {k: v for k, v in start.items() if k != "delta"} != {k: v for k, v in target.items() if k != "delta"}:
-            if start["delta"] == target["delta"]:
-                raise SimulationError(f"no operating point at {target}, even next to the converged {start}: {failure}")
-            middle = {**target, "delta": start["delta"]}
+        differing = [key for key in target if key != "delta" and start.get(key) != target[key]]
+        if differing:
+            if len(differing) == 1 and start["delta"] == target["delta"]:
+                raise SimulationError(f"no operating point at {target}, even one step from the converged {start}: {failure}")
+            step = {**start, differing[0]: target[differing[0]]} if len(differing) > 1 else {**target, "delta": start["delta"]}
+            print(f"operating point by continuation through {step}", flush=True)
+            self._reach(step, halvings)
         else:
+            if halvings >= CONTINUATION_STEPS:
+                raise failure
             middle = {**target, "delta": (start["delta"] + target["delta"]) / 2}
-        print(f"operating point by continuation through delta = {middle['delta']:.4f} V", flush=True)
-        self._reach(middle, depth + 1)
-        self._reach(target, depth + 1)
+            print(f"operating point by continuation through delta = {middle['delta']:.4f} V", flush=True)
+            self._reach(middle, halvings + 1)
+        self._reach(target, halvings + 1 if not differing else halvings)
 
     def _solve(self, params):
         self.setup(**params)

@@ -299,3 +299,34 @@ def test_a_point_that_never_converges_fails():
     loop = loops.Loop(session, "* deck\n.end", loops.VTOI_BREAK, 27, 3.3, 1.2, "flaky")
     with pytest.raises(loops.SimulationError):
         loop.operating_point(delta=0.1)
+
+
+class StepwiseSession(FlakySession):
+    """Fails op whenever more than one parameter but delta changed since the last solved point."""
+
+    def __init__(self):
+        super().__init__([])
+        self.values = {}
+        self.last = None
+        self.path = []
+
+    def command(self, text):
+        if text.startswith("alterparam "):
+            name, value = text.split(None, 1)[1].split("=")
+            self.values[name] = float(value)
+        if text == "op":
+            now = {key: value for key, value in self.values.items() if key not in ("delta", "vdd", "vddd")}
+            if self.last is not None and sum(now[key] != self.last.get(key) for key in now) > 1:
+                raise loops.SimulationError("timestep too small")
+            self.last = now
+            self.path.append(dict(now))
+        return super().command(text)
+
+
+def test_a_change_of_clamp_and_code_is_made_one_parameter_at_a_time():
+    session = StepwiseSession()
+    loop = loops.Loop(session, "* deck\n.end", loops.VTOI_BREAK, 27, 3.3, 1.2, "stepwise")
+    loop.operating_point(clamp=1, ipk0=0, ipk1=0, delta=0.0)
+    loop.operating_point(clamp=0, ipk0=1, ipk1=1, delta=0.0)
+    assert session.path == [{"clamp": 1, "ipk0": 0, "ipk1": 0}, {"clamp": 0, "ipk0": 0, "ipk1": 0},
+                            {"clamp": 0, "ipk0": 1, "ipk1": 0}, {"clamp": 0, "ipk0": 1, "ipk1": 1}]
