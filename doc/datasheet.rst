@@ -59,11 +59,13 @@ Ratings
 -------
 
 The sg13_hv devices are rated at 3.3 V at most across the gate, for L of 0.6 um or more (NMOS) and
-0.5 um or more (PMOS) (SG13G2 process specification, sections 2.4 and 2.5). The analog supply
-reaches 3.6 V, so at the top of its range every gate that swings the whole domain (the level
-shifters, the bridge's switches and their drivers, the comparator's output stage, the enable and
-trim switches) sees up to 3.6 V, and many of these devices are drawn at 0.45 um. Every table below
-is characterized to 3.6 V, but the kit's rating does not cover the device lifetime at that stress.
+0.5 um or more (PMOS) (SG13G2 process specification, sections 2.4 and 2.5). Every gate that swings
+the whole domain (the level shifters, the bridge's switches and their drivers, the comparator's
+output stage, the enable and trim switches) sees the whole analog supply, which reaches 3.6 V, and
+many of these devices are drawn at 0.45 um. The coil pins overshoot VDDA at each valley reversal
+and just after enable, so the bridge's NMOS can see more than 3.3 V across the gate even at the
+nominal supply. Every table below is characterized to 3.6 V, but the kit's rating does not cover
+the device lifetime at these stresses.
 
 Operation
 ---------

@@ -191,6 +191,89 @@ Operating points of the loop benches at slow_cold
    that failed. A 1 Tohm shunt on every node (``rshunt = 1e12``) in both decks cures it at every
    point and corner.
 
+Loop benches read the margins high
+   The V-to-I's loop deck read T = v(tapn) / (v(tapp) - v(tapn)) with a current into VINT. That is
+   the loop gain only while the input pair's gates draw no current, and the 600u/3u pair's gate
+   capacitance loads the difference network near the 4 MHz crossover. The deck read 52.4 degrees at
+   fast_hot, code 0 and 0.5 mA, where double injection at XMX's gate reads 36.7. The integrator's
+   deck never closed the clamp. Both loops are now broken inside their cell at a net that every
+   path of the loop crosses, the V-to-I at XMX's gate and the integrator at its amplifier's output
+   with CI and the clamp switch beyond the break, and read by Middlebrook's double injection on the
+   excitation path as the top wires it (``loop_vtoi``, ``loop_int``, ``redvane/loops.py``). The old
+   decks held VINT from a source, which fought the integrator's output and set its output stage at
+   another current than on the ramp. VINT now follows VCM + delta through the integrator's own DC
+   loop, and the integrator's ramping margin at fast_hot fell from about 52 to 44.8 degrees at code
+   0 and 10.6 mA. From scratch, about one operating point in five failed at typical, at deltas that
+   converged 2 mV away, so every converged point anchors the deck with a ``.nodeset`` and a failed
+   one is nudged by a fraction of a millivolt or reached in smaller steps.
+
+V-to-I margin short at fast_hot
+   ``loop_vtoi`` read 36.7 degrees at fast_hot (gain code 0, 0.5 mA) and 45.4 at typical. The
+   input pair's gates put about 3.2 pF on TAPN behind some 22 kohm of string, a pole near 1.8 MHz,
+   and CFN's zero sits near 5 MHz at code 0, so the pair straddles the 3 to 8 MHz crossover and
+   costs 30 to 38 degrees at every corner. fast_hot loses about 10 degrees more in the amplifier,
+   because the bcs passives and the hot second stage move the Miller zero up. A larger CFN cancels
+   the pole but delays VS behind VINT by about R_string (1 - x)^2 CFN, 25 ns for 1.1 pF at code 29,
+   and raising CFP with it took 2.5 degrees from the integrator. A larger Miller capacitor held the
+   margin but slowed the start, so the coil settled 166 ns before the first ramp at slow_cold
+   instead of 238. We kept the low-frequency gain-bandwidth and put the lead in the Miller network.
+   RZM went from 15.6 to 29.1 k, which puts the zero near 7 MHz, and a 0.34 pF capacitor across it
+   (CZB) ends the lead near 16 MHz to hold the gain margin near 10 dB. The second stage went from
+   120 to 180 uA with MCM at 18u/1u, whose smaller gate keeps the pole that RZM makes at M_x2 above
+   the zero. The V-to-I now leaves the start at its pedestal at typical, where it used to enter the
+   first ramp cut off, so ``start`` reads the coil settled later than before. Figures from
+   schematic simulations (the step overshoot from a deck at the operating point, not kept):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - ``pm_vtoi``, typical, slow_cold, fast_hot (deg)
+        - 45.4, 54.3, 36.7
+        - 51.3, 49.6, 48.9
+      * - gain margin, typical, slow_cold, fast_hot (dB)
+        - 12.4, 10.3, 15.0
+        - 10.6, 10.0, 11.5
+      * - overshoot of a 10% VINT step, fast_hot, code 0 at 0.5 mA (%)
+        - 47.7
+        - 33.2
+      * - overshoot of a 10% VINT step, typical, code 32 at 5 mA (%)
+        - 17.3
+        - 7.6
+      * - ``model`` nonlinearity, fast_hot (%FS)
+        - 0.460
+        - 0.035
+
+Integrator margin with the V-to-I load
+   With the V-to-I's network on VINT the integrator amplifier had 42.8 to 49.1 degrees clamped and
+   44.8 to 54.8 ramping (``loop_int``, schematic), worst at fast_hot. Clamped, it is a follower that
+   drives the input pair's gate on SUM through the clamp and the V-to-I's network, about 2.5 pF in
+   all, so the output pole sits near 14 MHz, where the Miller zero cancels it. The margin was set at
+   the first stage's output A_x2, where 138 fF of drain junction and output-device gate met the
+   8.8 kohm zero resistor at fast_hot, and every further 0.1 pF there cost 4 degrees. The input pair
+   is now drawn in 4 fingers with shared drains, the output device went from 12u/2u to 6u/1u at the
+   mirror's current density, and the zero resistor from 38 to 40 um to stay near 2.5/gm, which
+   leaves 55 fF on A_x2. A 2.65 pF Miller capacitor gave as much margin, but the slower integrator
+   lowered the V-to-I's margin, so it was not kept. A 5 mV step on the clamped follower now
+   overshoots 8% at fast_hot, down from 16%, and VINT's dip at clamp release fell from 25 to
+   14 mV (an ``excite`` run at typical). An even finger count takes another branch of the kit's
+   MOS subcircuit, which draws other mismatch samples for the same seeds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (schematic)
+        - Before
+        - After
+      * - ``pm_integrator``, typical, slow_cold, fast_hot (deg)
+        - 47.9, 47.5, 42.8
+        - 58.0, 57.3, 53.5
+      * - ``start`` VCM margin before the first ramp, typical, slow_cold, fast_hot (ns)
+        - 272, 146, 408
+        - 270, 144, 408
+
 Readout chain
 -------------
 

@@ -379,6 +379,18 @@ change named or stands in ``signoff/pending`` with its reason.
      - Corrected, with the run behind each figure.
      - ``redvane/trim.py``, ``doc/datasheet.rst``, ``tests/test_vtoi_law.py``,
        ``xschem/rv_hbridge.sch``.
+   * - R27
+     - major
+     - The loop decks' ratios ignored gate current and never closed the clamp. By double injection
+       the V-to-I read 36.7 and the clamped integrator 42.8 degrees at fast_hot.
+     - Double-injection benches, and both amplifiers recompensated.
+     - ``loop_vtoi``, ``loop_int``.
+   * - R28
+     - minor
+     - The datasheet implied the 3.3 V gate rating held at the nominal supply, and the results came
+       from an older tree.
+     - Ratings states the coil pins' overshoot, and every table comes from the final CI run.
+     - ``doc/datasheet.rst``, ``README.md``.
    * - P15
      - blocker
      - The readout bench on the whole macro, 35 runs of 28.8 us at 12 s of CPU a microsecond, comes

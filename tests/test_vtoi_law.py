@@ -22,9 +22,9 @@ MAX_STEP = 0.02
 SPARE_CODES = 4
 
 # VINT - VCM at the first ramp's peak on the die of each corner: the untrimmed first-ramp peaks at
-# code 32 (first_ramp on the schematic: 10.646, 8.086 and 14.334 mA) over the secant gain of the
+# code 32 (first_ramp on the schematic: 10.560, 7.986 and 14.369 mA) over the secant gain of the
 # binary-bypass strings at code 32 on this deck (20.850, 19.049 and 22.928 mS).
-RAMP_V = {"tt": 0.5106, "ss": 0.4245, "ff": 0.6252}
+RAMP_V = {"tt": 0.5065, "ss": 0.4192, "ff": 0.6267}
 TARGET_MA = 10.0
 # peak current before trim that the code range must take back, against the typical die
 SPREAD = (0.6, 1.65)
@@ -193,9 +193,9 @@ def laws(tmp_path_factory):
     return results
 
 
-# A listed miss: at tt code 0 reaches 1/1.60 of the typical die's peak, short of the 1/1.65 set here
+# A listed miss: at tt code 0 reaches 1/1.62 of the typical die's peak, short of the 1/1.65 set here
 # (vtoi_trim_reach in signoff/pending). It fails CI only if it starts to pass unnoticed.
-SHORT_REACH = pytest.mark.xfail(reason="the law's code 0 reaches 1/1.60 of the typical peak at tt, not 1/1.65",
+SHORT_REACH = pytest.mark.xfail(reason="the law's code 0 reaches 1/1.62 of the typical peak at tt, not 1/1.65",
                                 strict=True)
 
 
