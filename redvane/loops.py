@@ -187,12 +187,12 @@ def wire_lines(nodes):
 
 def deck(header, netlist):
     """The excitation path as the analog top wires it: rv_bias from 10 uA, the integrator, the V-to-I and the
-    bridge on their straps into the coil, with the top's wire loads. The level shifters' latches made the
-    operating points fail at typical and slow_cold, so static control levels stand in for them. The
-    parameter delta sets VINT - VCM at DC, and with it the coil current."""
+    bridge on their straps into the coil, with the top's wire loads. Every control pin is static here, so
+    levels through 1 kohm stand in for the level shifters' outputs. The parameter delta sets VINT - VCM at
+    DC, and with it the coil current."""
     controls = ["en", "refsel", "clamp", "dir"] + [f"ipk{bit}" for bit in range(rig.CODE_BITS)]
     top = [
-        "* control levels in the 3.3 V domain, through 1 kohm for the level shifters' output",
+        "* static control levels in the 3.3 V domain",
         *(line for name in controls for line in (
             f"v{name}_host {name}_host 0 {{{name}*vdd}}",
             f"r{name}_host {name}_host {name}_hv 1k")),
