@@ -818,9 +818,12 @@ CI time against its target
 
    The model's block runs, the logic's testbenches, the stock flow, the EN hold runs and the routed
    logic in the power-down run then took the whole CI run of 94e20bc to 53.2 minutes on 8 cores and
-   290 CPU-minutes. ``ci_time`` stays in ``signoff/pending`` with these figures. What is left to try is a clock
-   source that schedules its edges without analog breakpoints, and a look at whether the sensor
-   model's common-mode resonance (Q near 22) is as sharp as a real sensor's.
+   290 CPU-minutes. Since then the logic's clock runs inside Icarus, and the whole CI run of 7f9976c
+   took 29.0 minutes on 8 cores and 165 CPU-minutes, of which the 35 readout runs took 75. A
+   conversion with the logic now takes 2.3 to 2.6 minutes of CPU at about 280 time points a
+   microsecond. ``ci_time`` stays in ``signoff/pending`` with these figures. What is left to try is a
+   look at whether the sensor model's common-mode resonance (Q near 22) is as sharp as a real
+   sensor's.
 
 Crossed corners
 ---------------
