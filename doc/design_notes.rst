@@ -216,11 +216,11 @@ V-to-I margin short at fast_hot
    the pole but delays VS behind VINT by about R_string (1 - x)^2 CFN, 25 ns for 1.1 pF at code 29,
    and raising CFP with it took 2.5 degrees from the integrator. A larger Miller capacitor held the
    margin but slowed the start, so the coil settled 166 ns before the first ramp at slow_cold
-   instead of 238. We kept the low-frequency gain-bandwidth and put the phase lead in the Miller network.
-   RZM went from 15.6 to 29.1 k, which puts the zero near 7 MHz, and a 0.34 pF capacitor across it
-   (CZB) ends the phase lead near 16 MHz to hold the gain margin near 10 dB. The second stage went from
-   120 to 180 uA with MCM at 18u/1u, whose smaller gate keeps the pole that RZM makes at M_x2 above
-   the zero. The V-to-I now leaves the start at its pedestal at typical, where it used to enter the
+   instead of 238. We kept the low-frequency gain-bandwidth and put the phase lead in the Miller
+   network. RZM went from 15.6 to 29.1 k, which puts the zero near 7 MHz, and a 0.34 pF capacitor
+   across it (CZB) ends the phase lead near 16 MHz to hold the gain margin near 10 dB. The second
+   stage went from 120 to 180 uA with MCM at 18u/1u, whose smaller gate keeps the pole that RZM
+   makes at M_x2 above the zero. The V-to-I now leaves the start at its pedestal at typical, where it used to enter the
    first ramp cut off, so ``start`` reads the coil settled later than before. Figures from
    schematic simulations (the step overshoot from a deck at the operating point, not kept):
 
