@@ -208,8 +208,9 @@ the same bench.
 Curves
 ------
 
-The plots are drawn by ``make plots`` (``redvane/plots.py``) from the same sign-off run, and the
-code plot from ``make sweep``. Each names its run.
+The plots are drawn by ``make plots`` (``redvane/plots.py``) from the same sign-off run. The code
+plot takes the five fields of ``make sweep`` where one has been run, and otherwise the sign-off's
+conversions at plus and minus 50 uT, as it does here. Each names its run.
 
 The coil current over the second period after enable, trimmed, at the three corners (the model
 bench's records of the macro):
