@@ -264,7 +264,6 @@ class Loop:
         self.temp, self.vdd, self.vddd, self.name = temp, vdd, vddd, name
         self.params = {}
         self.points = 0
-        self.fresh = False
         self.anchored = None
         session.command("remcirc")
         session.load(text)
@@ -275,12 +274,12 @@ class Loop:
         net = f"v({self.cut.port})" if self.cut.port else f"v({x}.{self.cut.net.lower()})"
         return net, f"v({x}.{self.cut.load.lower()})", f"v.{x}.vloop", f"i.{x}.iloop"
 
-    def setup(self, run=True, **params):
+    def setup(self, **params):
         """Load the point's parameters; returns the commands."""
         self.params.update(params)
         commands = [f"alterparam {name}={value:.12g}" for name, value in {**self.params, "vdd": self.vdd, "vddd": self.vddd}.items()]
         commands += ["reset", f"option temp={self.temp}"]
-        for command in commands if run else ():
+        for command in commands:
             self.session.command(command)
         return commands
 
@@ -321,7 +320,8 @@ class Loop:
         output = self.session.command("op")
         if any("transient op" in line.lower() for line in output):
             raise SimulationError("the operating point converged only through the transient fallback")
-        self.coil = 1e3 * float(self.session.vector("vcoil#branch")[0]) if "vcoil#branch" in self.session.vector_names() else None
+        names = self.session.vector_names()
+        self.coil = 1e3 * float(self.session.vector("vcoil#branch")[0]) if "vcoil#branch" in names else None
         self.anchor()
 
     def anchor(self):
@@ -334,7 +334,6 @@ class Loop:
         self.text = self.plain.rsplit(".end", 1)[0] + "* the last anchor's operating point\n" + nodeset + "\n.end"
         self.session.command("remcirc")
         self.session.load(self.text)
-        self.fresh = False
         self.anchored = dict(self.params)
 
     def coil_ma(self):
@@ -351,10 +350,9 @@ class Loop:
                 (SWEEP, f"i({source})/(1 - i({source}))")]
 
     def loop_gain(self):
-        """Both injections at the point that setup last loaded; returns the frequencies and the return
+        """Both injections at the last point; returns the frequencies and the return
         ratio, and leaves a batch deck that reruns the point."""
-        commands = self.setup(run=not self.fresh)
-        self.fresh = False
+        commands = self.setup()
         ratios = []
         for command, ratio in self.injections():
             if command.startswith("ac "):
